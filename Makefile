@@ -1,0 +1,49 @@
+# JUJAR recording channel.
+#   make channel        the whole channel at the typical corner; prints its gain (signoff sim)
+#   make test           pytest, then `signoff run` whole on each configuration in signoff/
+#   make sim BENCH=ac CORNER=ss_cold    one bench at one corner while designing
+# signoff is a tool this project needs (it is on PATH); only a last line of SIGNOFF PASS is signed off.
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH ?= channel
+CORNER ?= tt
+
+.PHONY: channel sim test pytest signoff pending clean
+
+channel:
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/jujar.toml channel --corner tt > build/channel_tt.log 2>&1; status=$$?; cat build/channel_tt.log; exit $$status
+	@grep -E "gain_db" build/channel_tt.log
+
+sim:
+	$(SIGNOFF) sim signoff/jujar.toml $(BENCH) --corner $(CORNER)
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Each configuration runs whole; the verdict is the last line of its log. PASS and OPEN (every
+# failure listed in signoff/pending) let CI go on; FAIL, ERROR or no verdict stop it.
+signoff:
+	@mkdir -p build
+	@set -e; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config > build/signoff_$$name.log 2>&1 || true; \
+	  cat build/signoff_$$name.log; \
+	  last=$$(tail -n 1 build/signoff_$$name.log); \
+	  case "$$last" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	    *) echo "CI: $$config ended with: $$last"; exit 1 ;; \
+	  esac; \
+	done
+
+pending:
+	@echo "== signoff/pending: rows not met and parts not built"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,56 @@
+JUJAR channel: gain at 100 Hz and -3 dB band (.ac on jujar_channel through the electrode model)
+* Figures: gain_db, f_low_hz, f_high_hz (jujar/post.py ac, from ac.txt); liveness iref_na and
+* vout_dc_v first: when the reference is outside its window or the output is not at the mid-rail
+* reference, no ac.txt is written and the run fails.
+.include ../cells/jujar_ref.spice
+.include ../cells/jujar_ota.spice
+.include ../cells/jujar_buf.spice
+.include ../cells/jujar_pr.spice
+.include ../cells/jujar_caps.spice
+.include ../cells/jujar_nwell.spice
+.include ../cells/jujar_channel.spice
+.include fixtures/electrode.spice
+.include fixtures/channel_env.spice
+.include fixtures/refsense.spice
+
+xdut elp eln vref out vdd 0 jujar_channel
+* differential signal: +-0.5 at the two leads' EMFs, referred to the body
+vsp sp body dc 0 ac 0.5
+vsn sn body dc 0 ac 0.5 180
+* the reference's live window (fixtures/refsense.spice) as node voltages the control block can read
+vwmin wmin 0 dc {iref_min_na}
+vwmax wmax 0 dc {iref_max_na}
+
+.control
+op
+let iref_na = i(vrefsense) * 1e9
+let vout_dc_v = v(out)
+let vref_dc_v = v(vref)
+echo "iref_na = $&iref_na"
+echo "vout_dc_v = $&vout_dc_v"
+* the summing nodes' DC levels, for the record
+let vinp_v = v(xdut.xch.inp)
+let vinm_v = v(xdut.xch.inm)
+echo "vinp_dc_v = $&vinp_v"
+echo "vinm_dc_v = $&vinm_v"
+if iref_na < v(wmin)
+  echo "dead: the reference current is below its window"
+  quit 1
+end
+if iref_na > v(wmax)
+  echo "out of window: the reference current is above its window"
+  quit 1
+end
+let offset_mv = abs(vout_dc_v - vref_dc_v) * 1e3
+if offset_mv > 50
+  echo "dead: the output is not at the mid-rail reference"
+  quit 1
+end
+ac dec 20 1m 1meg
+let h = v(out) / (v(sp) - v(sn))
+let hr = real(h)
+let hi = imag(h)
+set wr_singlescale
+wrdata ac.txt hr hi
+.endc
+.end

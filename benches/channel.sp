@@ -1,0 +1,56 @@
+JUJAR channel: main function, a 1 mV peak 40 Hz differential signal through the electrodes
+* From the op; the elp electrode carries its 300 mV half-cell offset. The gain is the first
+* harmonic of out over that of the differential EMF, over 4 whole cycles from 100 ms
+* (jujar/post.py channel: FREQ, START and CYCLES there match this deck). Liveness first.
+.include ../cells/jujar_ref.spice
+.include ../cells/jujar_ota.spice
+.include ../cells/jujar_buf.spice
+.include ../cells/jujar_pr.spice
+.include ../cells/jujar_caps.spice
+.include ../cells/jujar_nwell.spice
+.include ../cells/jujar_channel.spice
+.include fixtures/electrode.spice
+.include fixtures/channel_env.spice
+.include fixtures/refsense.spice
+
+
+xdut elp eln vref out vdd 0 jujar_channel
+vsp sp body dc 0 sin(0 0.5m 40)
+vsn sn body dc 0 sin(0 -0.5m 40)
+* the reference's live window (fixtures/refsense.spice) as node voltages the control block can read
+vwmin wmin 0 dc {iref_min_na}
+vwmax wmax 0 dc {iref_max_na}
+
+.control
+op
+let iref_na = i(vrefsense) * 1e9
+let vout_dc_v = v(out)
+let vref_dc_v = v(vref)
+echo "iref_na = $&iref_na"
+echo "vout_dc_v = $&vout_dc_v"
+* the summing nodes' DC levels, for the record
+let vinp_v = v(xdut.xch.inp)
+let vinm_v = v(xdut.xch.inm)
+echo "vinp_dc_v = $&vinp_v"
+echo "vinm_dc_v = $&vinm_v"
+if iref_na < v(wmin)
+  echo "dead: the reference current is below its window"
+  quit 1
+end
+if iref_na > v(wmax)
+  echo "out of window: the reference current is above its window"
+  quit 1
+end
+let offset_mv = abs(vout_dc_v - vref_dc_v) * 1e3
+if offset_mv > 50
+  echo "dead: the output is not at the mid-rail reference"
+  quit 1
+end
+save out sp sn body
+tran 20u 200m
+let vin = v(sp) - v(sn)
+let vo = v(out)
+set wr_singlescale
+wrdata tran.txt vo vin
+.endc
+.end

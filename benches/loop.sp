@@ -1,0 +1,75 @@
+JUJAR channel: loop gain of the OTA in the capacitive feedback loop (jujar_channel_open)
+* The loop is broken between the OTA's output vo_ota and the feedback node vo_fb (design review
+* DR-9), on the same netlist as the closed channel. Two injections (Middlebrook's double
+* injection): a series voltage, then a current into vo_fb. Figures pm_deg, ugf_hz from
+* jujar/post.py loop; liveness first, as in the ac bench.
+.include ../cells/jujar_ref.spice
+.include ../cells/jujar_ota.spice
+.include ../cells/jujar_buf.spice
+.include ../cells/jujar_pr.spice
+.include ../cells/jujar_caps.spice
+.include ../cells/jujar_nwell.spice
+.include ../cells/jujar_channel.spice
+.include fixtures/electrode.spice
+.include fixtures/channel_env.spice
+.include fixtures/refsense.spice
+
+
+xdut elp eln vref out vo_ota vo_fb vdd 0 jujar_channel_open
+* the break: 0 V at DC, the voltage injection (+ on the forward side vo_fb)
+vprobe vo_fb vo_ota dc 0 ac 1
+* the current injection into vo_fb, off in the first run
+iprobe 0 vo_fb dc 0 ac 0
+vsp sp body dc 0
+vsn sn body dc 0
+* the reference's live window (fixtures/refsense.spice) as node voltages the control block can read
+vwmin wmin 0 dc {iref_min_na}
+vwmax wmax 0 dc {iref_max_na}
+
+.control
+op
+let iref_na = i(vrefsense) * 1e9
+let vout_dc_v = v(out)
+let vref_dc_v = v(vref)
+echo "iref_na = $&iref_na"
+echo "vout_dc_v = $&vout_dc_v"
+* the summing nodes' DC levels, for the record
+let vinp_v = v(xdut.xch.inp)
+let vinm_v = v(xdut.xch.inm)
+echo "vinp_dc_v = $&vinp_v"
+echo "vinm_dc_v = $&vinm_v"
+if iref_na < v(wmin)
+  echo "dead: the reference current is below its window"
+  quit 1
+end
+if iref_na > v(wmax)
+  echo "out of window: the reference current is above its window"
+  quit 1
+end
+let offset_mv = abs(vout_dc_v - vref_dc_v) * 1e3
+if offset_mv > 50
+  echo "dead: the output is not at the mid-rail reference"
+  quit 1
+end
+ac dec 20 1 100meg
+let vr = v(vo_ota)
+let vf = v(vo_fb)
+let vrr = real(vr)
+let vri = imag(vr)
+let vfr = real(vf)
+let vfi = imag(vf)
+set wr_singlescale
+wrdata loop_v.txt vrr vri vfr vfi
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 20 1 100meg
+* current from the returned side (vo_ota) into the joined node; i(vprobe) flows from vo_fb to vo_ota
+let ir = -i(vprobe)
+let if = ir + 1
+let irr = real(ir)
+let iri = imag(ir)
+let ifr = real(if)
+let ifi = imag(if)
+wrdata loop_i.txt irr iri ifr ifi
+.endc
+.end
