@@ -1,0 +1,100 @@
+"""Figures of the EMI benches (benches/emi_*.sp) from the files their decks write.
+
+    python3 -m jujar.emi {supply|input} [FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR. Prints "name = number" lines; exits non-zero with the reason when
+a file is missing or garbled or a figure cannot be measured.
+"""
+
+import math
+import sys
+
+from jujar import measure as m
+from jujar.post import _emit, _folder
+
+
+# The EMI benches (benches/emi_*.sp): the disturbance frequencies, each file's tag, and the
+# length of the judged window. The deck runs each frequency twice on the same time grid, at zero
+# amplitude and disturbed, from the op, with the sine starting at t = 0.
+EMI_FREQS = {"1meg": 1e6, "10meg": 1e7, "100meg": 1e8, "1g": 1e9}
+EMI_STEP_AT = 1e-6      # the small supply step of the settling run (step.txt) starts here
+SETTLE_TAUS = 7         # the window starts at least this many tau_slow after the sine (DR-7)
+DRIFT_REL, DRIFT_ABS = 0.05, 2e-6
+
+
+def emi_window_cycles(freq):
+    """Whole cycles in the judged window: 20 at 1 MHz, 2 us of cycles above 10 MHz."""
+    return max(20, int(round(freq * 2e-6)))
+
+
+def emi(folder, psrr=True):
+    """Rectified DC shifts of the follower under a sine disturbance.
+
+    step.txt: t, v(out), sensed reference current, after a small supply step at EMI_STEP_AT: gives
+    tau_slow, the slower of the two decays. emi_TAG_0.txt and emi_TAG_a.txt: t, v(out), v(node
+    disturbed) at zero amplitude and disturbed. Two windows of whole cycles, tau_slow apart, end at
+    the record's end; the first must start at least 7 tau_slow after the sine, and the shift must
+    agree in both within 5 % or 2 uV, else the run fails.
+    """
+    step = m.read_columns(folder / "step.txt", ncols=3)
+    tau = max(m.decay_time(step[:, 0], step[:, 1], EMI_STEP_AT),
+              m.decay_time(step[:, 0], step[:, 2], EMI_STEP_AT))
+    _emit("tau_slow_us", tau * 1e6)
+    shifts, psrrs = {}, {}
+    for tag, freq in EMI_FREQS.items():
+        quiet = m.read_columns(folder / f"emi_{tag}_0.txt", ncols=3)
+        loud = m.read_columns(folder / f"emi_{tag}_a.txt", ncols=3)
+        end = min(quiet[-1, 0], loud[-1, 0])
+        cycles = emi_window_cycles(freq)
+        # the second window ends on the record's last whole cycle; the first lies tau_slow earlier
+        gap = math.ceil(tau * freq) / freq
+        start2 = math.floor((end - cycles / freq) * freq + 1e-6) / freq
+        start1 = start2 - gap
+        if start1 < SETTLE_TAUS * tau:
+            raise m.MeasureError(f"{tag}: the window starts at {start1 * 1e6:.3g} us, before "
+                                 f"{SETTLE_TAUS} tau_slow = {SETTLE_TAUS * tau * 1e6:.3g} us")
+        moved = []
+        for start in (start1, start2):
+            moved.append(m.cycle_mean(loud[:, 0], loud[:, 1], freq, start, cycles)
+                         - m.cycle_mean(quiet[:, 0], quiet[:, 1], freq, start, cycles))
+        drift = abs(moved[1] - moved[0])
+        _emit(f"shift_{tag}_signed_uv", moved[1] * 1e6)
+        _emit(f"drift_{tag}_uv", drift * 1e6)
+        if drift > max(DRIFT_REL * abs(moved[1]), DRIFT_ABS):
+            raise m.MeasureError(f"{tag}: the shift moved {drift * 1e6:.3g} uV between windows "
+                                 f"tau_slow apart: not settled")
+        shifts[tag] = abs(moved[1])
+        _emit(f"shift_{tag}_uv", shifts[tag] * 1e6)
+        if psrr:
+            out_h1 = m.first_harmonic(loud[:, 0], loud[:, 1], freq, start2, cycles)
+            pin_h1 = m.first_harmonic(loud[:, 0], loud[:, 2], freq, start2, cycles)
+            if out_h1 <= 0 or pin_h1 <= 0:
+                raise m.MeasureError(f"{tag}: no first harmonic to compare")
+            psrrs[tag] = 20 * math.log10(pin_h1 / out_h1)
+            _emit(f"psrr_{tag}_db", psrrs[tag])
+    _emit("shift_max_uv", m.largest(shifts)[1] * 1e6)
+    if psrr:
+        _emit("psrr_min_db", m.smallest(psrrs)[1])
+
+
+def emi_input(folder):
+    emi(folder, psrr=False)
+
+
+BENCHES = {"supply": emi, "input": emi_input}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m jujar.emi {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](_folder(argv))
+    except m.MeasureError as error:
+        print(f"emi {argv[1]}: cannot measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
