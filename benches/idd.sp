@@ -15,6 +15,9 @@ JUJAR channel: supply current (transient from the op, mean over a settled window
 
 
 xdut elp eln vref out vdd 0 jujar_channel
+* bench tap on the channel's internal bias node vbp (its name after ngspice flattens the
+* hierarchy), so the refsense fixture senses the reference from outside the IP; 0 V, no current
+vtap_vbp vbp xdut.xch.vbp dc 0
 vsp sp body dc 0
 vsn sn body dc 0
 * the reference's live window (fixtures/refsense.spice) as node voltages the control block can read
@@ -41,8 +44,12 @@ if iref_na > v(wmax)
   echo "out of window: the reference current is above its window"
   quit 1
 end
+* live: the output within 100 mV of the mid-rail reference. Its DC offset is the difference of
+* the two pseudo-resistors' drops at their leakage currents (tens of mV, see the design notes) plus
+* the OTA's and the buffer's offsets; a dead OTA or bias leaves the output near a rail.
 let offset_mv = abs(vout_dc_v - vref_dc_v) * 1e3
-if offset_mv > 50
+echo "vout_offset_mv = $&offset_mv"
+if offset_mv > 100
   echo "dead: the output is not at the mid-rail reference"
   quit 1
 end

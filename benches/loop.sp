@@ -16,6 +16,9 @@ JUJAR channel: loop gain of the OTA in the capacitive feedback loop (jujar_chann
 
 
 xdut elp eln vref out vo_ota vo_fb vdd 0 jujar_channel_open
+* bench tap on the channel's internal bias node vbp (its name after ngspice flattens the
+* hierarchy), so the refsense fixture senses the reference from outside the IP; 0 V, no current
+vtap_vbp vbp xdut.vbp dc 0
 * the break: 0 V at DC, the voltage injection (+ on the forward side vo_fb)
 vprobe vo_fb vo_ota dc 0 ac 1
 * the current injection into vo_fb, off in the first run
@@ -34,8 +37,8 @@ let vref_dc_v = v(vref)
 echo "iref_na = $&iref_na"
 echo "vout_dc_v = $&vout_dc_v"
 * the summing nodes' DC levels, for the record
-let vinp_v = v(xdut.xch.inp)
-let vinm_v = v(xdut.xch.inm)
+let vinp_v = v(xdut.inp)
+let vinm_v = v(xdut.inm)
 echo "vinp_dc_v = $&vinp_v"
 echo "vinm_dc_v = $&vinm_v"
 if iref_na < v(wmin)
@@ -46,8 +49,12 @@ if iref_na > v(wmax)
   echo "out of window: the reference current is above its window"
   quit 1
 end
+* live: the output within 100 mV of the mid-rail reference. Its DC offset is the difference of
+* the two pseudo-resistors' drops at their leakage currents (tens of mV, see the design notes) plus
+* the OTA's and the buffer's offsets; a dead OTA or bias leaves the output near a rail.
 let offset_mv = abs(vout_dc_v - vref_dc_v) * 1e3
-if offset_mv > 50
+echo "vout_offset_mv = $&offset_mv"
+if offset_mv > 100
   echo "dead: the output is not at the mid-rail reference"
   quit 1
 end

@@ -6,19 +6,15 @@
 * i_n / (2 pi f Cin) (design notes, summing-node budget); Cf = 2.5 pF sets f_L = 1/(2 pi r_PR Cf).
 * MIM lies between Metal5 and TopMetal1 over the active circuit. Top plate (PLUS) on `sum`, so that
 * the bottom plate's substrate capacitance loads the driven nodes `in` and `fb`, not the TOhm node.
-* Units are separate instances (matching: never m); ten rows of ten for Cin.
+* Cin is drawn as 100 unit cells (ten rows of ten, Cf in the middle) but is simulated as one
+* cap_cmim of the same area and perimeter: each kit cap_cmim carries a 55 mOhm series resistor, and
+* 100 of them in parallel on this TOhm node made ngspice's solution leak about 1.6 pA at 0.45 V
+* (round-off; a 10 s transient of this cell alone, 0.45 V -> 0.386 V; one instance of the same
+* area moved 36 uV), which is the size of the gate current that the node must carry.
 .subckt jujar_caps in sum fb
-* Cin: ten rows of ten units
-xr0 in sum jujar_caps_row10
-xr1 in sum jujar_caps_row10
-xr2 in sum jujar_caps_row10
-xr3 in sum jujar_caps_row10
-xr4 in sum jujar_caps_row10
-xr5 in sum jujar_caps_row10
-xr6 in sum jujar_caps_row10
-xr7 in sum jujar_caps_row10
-xr8 in sum jujar_caps_row10
-xr9 in sum jujar_caps_row10
+* Cin: 408.5 um x 408.5 um = 250.35 pF, the area and edge of 100 units of 40.8 um
+* (1.5 fF/um2 x 408.5^2 + 40 aF/um x 4 x 408.5 = 100 x 2.5035 pF); top plate on the summing node
+xcin sum in cap_cmim w=408.5u l=408.5u
 * Cf: one unit, the same cell as every Cin unit, placed in the middle of the array
 xcf sum fb cap_cmim w=40.8u l=40.8u
 * wire load (estimate): bottom plate of 101 units (0.17 mm2 of Metal5) to the substrate,
@@ -29,17 +25,3 @@ xwsum sum 0 cparasitic c=30f
 * wire load (estimate): bottom plate of Cf and its route to the OTA output
 xwfb fb 0 cparasitic c=20f
 .ends jujar_caps
-
-* ten unit capacitors of Cin, each its own instance (one row of the array)
-.subckt jujar_caps_row10 bot top
-xc0 top bot cap_cmim w=40.8u l=40.8u
-xc1 top bot cap_cmim w=40.8u l=40.8u
-xc2 top bot cap_cmim w=40.8u l=40.8u
-xc3 top bot cap_cmim w=40.8u l=40.8u
-xc4 top bot cap_cmim w=40.8u l=40.8u
-xc5 top bot cap_cmim w=40.8u l=40.8u
-xc6 top bot cap_cmim w=40.8u l=40.8u
-xc7 top bot cap_cmim w=40.8u l=40.8u
-xc8 top bot cap_cmim w=40.8u l=40.8u
-xc9 top bot cap_cmim w=40.8u l=40.8u
-.ends jujar_caps_row10
