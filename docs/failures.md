@@ -1,0 +1,74 @@
+# JUJAR design failures
+
+Each design failure met while building the channel: what failed, its cause, the fix. Figures are
+from the schematic (transistors with estimated wire loads); each names the bench and corner that
+showed it.
+
+## Channel benches read a live reference as dead
+- **What failed:** `ac` at tt printed `iref_na = 0.0065` (pA) and stopped as dead while the
+  reference carried 201 nA.
+- **Cause:** `vbp` is internal to `jujar_channel`; the refsense fixture's PMOS gate sat on a
+  top-level node `vbp` that nothing drove.
+- **Fix:** each channel bench ties the fixture's node to the channel's flattened node name with a
+  0 V source (`vtap_vbp vbp xdut.xch.vbp`), outside the IP.
+
+## Cin of 100 unit cap_cmim leaked picoamperes in the simulation
+- **What failed:** the channel's operating point did not converge at tt, and a long transient
+  settled the summing nodes at 0.32 V, 0.28 V from the reference, with 31 pA flowing in from the
+  pseudo-resistor and the OTA gate and nowhere to go.
+- **Cause:** numerical, not physical. Each kit `cap_cmim` carries a 55 mOhm series resistor and an
+  inner node; 100 of them in parallel on a TOhm node leaked about 1.6 pA at 0.45 V by round-off (a
+  10 s transient of `jujar_caps` alone with its summing node at 0.45 V: 0.45 -> 0.386 V; ten
+  instances moved 1.45 mV, one instance of the same area 36 uV).
+- **Fix:** Cin is simulated as one `cap_cmim` of the area and perimeter of the 100 units
+  (408.5 um square); the drawn array stays 100 units. With it the op converges at tt and the
+  summing nodes sit 15 mV from the reference.
+
+## Channel operating point does not converge at ss_cold (open)
+- **What failed:** at ss_cold every channel bench (`ac`, `noise`, `idd`, `loop`, `channel`) falls
+  back to ngspice's transient operating point, which leaves the output at 0.14 V; the benches stop
+  as dead (liveness, design review DR-4).
+- **Cause:** the pseudo-resistor of diode-connected PMOS near zero current has an incremental
+  resistance far above a TOhm at 0 C: Newton iterations on the summing nodes do not converge. With
+  a linear 1 GOhm resistor in its place (scratch run) the op converges at ss_cold with the output
+  1.3 mV from the reference.
+- **Fix:** open; see the pseudo-resistor's entry and `signoff/pending`.
+
+## Channel output offset of 30 to 54 mV
+- **What failed:** the first liveness check (output within 50 mV of the reference) failed in the
+  `loop` bench at tt (53.9 mV) while `ac` read 49.98 mV on the same circuit.
+- **Cause:** the output's DC level is the reference plus the difference of the two
+  pseudo-resistors' drops at their leakage currents (15 mV on the non-inverting side, 34 mV on the
+  feedback side at tt) plus the OTA's and the buffer's offsets; and ngspice's current tolerance
+  (abstol = 1 pA) on nodes of tens of pS leaves the op uncertain by a few mV, so two benches of the
+  same circuit differ by 4 mV.
+- **Fix:** the channel benches' liveness window is 100 mV (a dead OTA or bias leaves the output
+  near a rail); the offset is printed as `vout_offset_mv`.
+
+## Follower phase margin 37 deg tt, 46 deg ss_cold, 22 deg ff_hot (first OTA sizing)
+- **Cause:** the NMOS output device (4 um / 12 um x 8, 0.31 pF of gate on the first-stage output)
+  ran at moderate inversion with 11 uS: the second pole sat near 1.3 MHz, and Rz (52 kOhm) was
+  below 1/gm2, so the zero lay in the right half plane.
+- **Fix:** a short output device (1.2 um / 1 um, 2 fingers) with 6 load units, and Rz (rhigh,
+  130 kOhm at tt) above 1/gm2. Follower PM 76 deg tt, 84 deg ss_cold, 65 deg ff_hot (`follower`).
+
+## OTA flicker noise dominated by the mirror
+- **What failed:** with the 1.5 um / 12 um NMOS mirror the follower's output noise from 1 Hz to
+  1 kHz was 7.6 uVrms at tt, the mirror above the pair at 1 Hz.
+- **Fix:** mirror 4 um / 32 um in 4 fingers: 5.6 uVrms. On the way, a 1 um / 24 um mirror put
+  V_GS at 0.435 V and left it in triode at ff_hot (gds 655 nS, first-stage gain about 22), the
+  failure of design review DR-8 in another form; W/L = 1/8 keeps 63 mV over V_DSsat.
+
+## Input-disturbance split across the pair of 8 to 10 % (design review DR-3)
+- **What failed:** the well junction on the tail made the 10 MHz disturbance divide unequally
+  across the pair: estimated 1.5 to 1.8 mV of rectified shift, 1.83 mV in a scratch 10 MHz
+  transient at tt.
+- **Fix:** matched rppd gate resistors of 75 kOhm (a pole with the pair's gate capacitance above
+  the loop band) and the larger Rz: split 1.1 % at 10 MHz at every corner (`split`). With 50 kOhm
+  the split was still 2 %; with 100 kOhm the ff_hot PM fell to 47 deg. Cost: 12 deg of PM at tt,
+  17 deg at ff_hot, +0.23 uVrms of noise at tt.
+
+## The follower fixture's disturbance sources had no DC offset
+- **What failed:** in any transient the fixture's supply and input fell to 0 V (the sine sources
+  carried offset 0 while their DC value was set only for the op).
+- **Fix:** the sine offsets repeat the DC values, `sin({vdd} ...)` and `sin(0.5 ...)`.
