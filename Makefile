@@ -4,6 +4,8 @@
 #   make sim BENCH=ac CORNER=ss_cold    one bench at one corner while designing
 # signoff is a tool this project needs (it is on PATH); only a last line of SIGNOFF PASS is signed off.
 
+VENV := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -12,22 +14,29 @@ CORNER ?= tt
 
 .PHONY: channel sim test pytest signoff pending clean
 
-channel:
+# numpy, scipy and pytest from PyPI in a virtual environment of the build folder; its python3
+# comes first on PATH, so signoff's post scripts (python3 -m jujar...) import them too.
+$(VENV)/bin/python3: .ci/requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check -r .ci/requirements.txt
+	touch $@
+
+channel: $(VENV)/bin/python3
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/jujar.toml channel --corner tt > build/channel_tt.log 2>&1; status=$$?; cat build/channel_tt.log; exit $$status
 	@grep -E "gain_db" build/channel_tt.log
 
-sim:
+sim: $(VENV)/bin/python3
 	$(SIGNOFF) sim signoff/jujar.toml $(BENCH) --corner $(CORNER)
 
 test: pytest signoff pending
 
-pytest:
+pytest: $(VENV)/bin/python3
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration runs whole; the verdict is the last line of its log. PASS and OPEN (every
 # failure listed in signoff/pending) let CI go on; FAIL, ERROR or no verdict stop it.
-signoff:
+signoff: $(VENV)/bin/python3
 	@mkdir -p build
 	@set -e; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

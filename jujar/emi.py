@@ -14,38 +14,74 @@ from jujar.post import _emit, _folder
 
 
 # The EMI benches (benches/emi_*.sp): the disturbance frequencies, each file's tag, and the
-# length of the judged window. The deck runs each frequency twice on the same time grid, at zero
-# amplitude and disturbed, from the op, with the sine starting at t = 0.
+# length of the judged window. The deck runs each frequency twice with the same tstep, tmax and
+# options (the disturbed run may add time points where it needs them), at zero amplitude and
+# disturbed, from the op, with the sine starting at t = 0.
 EMI_FREQS = {"1meg": 1e6, "10meg": 1e7, "100meg": 1e8, "1g": 1e9}
 EMI_STEP_AT = 1e-6      # the small supply step of the settling run (step.txt) starts here
 SETTLE_TAUS = 7         # the window starts at least this many tau_slow after the sine (DR-7)
 DRIFT_REL, DRIFT_ABS = 0.05, 2e-6
 
 
-def emi_window_cycles(freq):
-    """Whole cycles in the judged window: 20 at 1 MHz, 2 us of cycles above 10 MHz."""
-    return max(20, int(round(freq * 2e-6)))
+# Whole cycles in each judged window, by count (DR-10): the window's length falls with frequency,
+# so the 1 GHz runs, which cost the most points, stay short. The decks (benches/emi_*.sp) size
+# their records with the same counts.
+EMI_WINDOW_CYCLES = {"1meg": 10, "10meg": 20, "100meg": 50, "1g": 200}
+LIVE_VOUT, LIVE_VOUT_TOL = 0.5, 0.02     # the follower's output at the op, and its tolerance (DR-4)
+
+
+def emi_window_cycles(tag):
+    """Whole cycles in the judged window at the frequency tagged `tag`."""
+    return EMI_WINDOW_CYCLES[tag]
+
+
+def check_live(folder, step):
+    """Liveness (DR-4): the op's output and sensed reference current, and the reference current at
+    the end of the step run, must be live, else no figure is measured.
+
+    live.txt: one number a line: v(out) at the op (V), sensed reference current (nA), its corner's
+    window (lowest, highest, nA). step: the step run's table (t, v(out), sensed current in A).
+    """
+    live = m.read_columns(folder / "live.txt", ncols=1)
+    if live.shape[0] != 4:
+        raise m.MeasureError(f"live.txt: {live.shape[0]} lines, expected four")
+    vout, iref, lo, hi = live[:, 0]
+    _emit("live_vout_v", vout)
+    _emit("live_iref_na", iref)
+    if abs(vout - LIVE_VOUT) >= LIVE_VOUT_TOL:
+        raise m.MeasureError(f"dead: the follower's output sits at {vout:.4g} V, not within "
+                             f"{LIVE_VOUT_TOL * 1e3:g} mV of {LIVE_VOUT:g} V")
+    for name, current in (("at the op", iref), ("after the step run", step[-1, 2] * 1e9)):
+        if not lo < current < hi:
+            raise m.MeasureError(f"dead: the reference current {name} is {current:.4g} nA, "
+                                 f"outside its window [{lo:g}, {hi:g}] nA")
 
 
 def emi(folder, psrr=True):
     """Rectified DC shifts of the follower under a sine disturbance.
 
-    step.txt: t, v(out), sensed reference current, after a small supply step at EMI_STEP_AT: gives
-    tau_slow, the slower of the two decays. emi_TAG_0.txt and emi_TAG_a.txt: t, v(out), v(node
-    disturbed) at zero amplitude and disturbed. Two windows of whole cycles, tau_slow apart, end at
-    the record's end; the first must start at least 7 tau_slow after the sine, and the shift must
-    agree in both within 5 % or 2 uV, else the run fails.
+    live.txt: the op's liveness (check_live). step.txt: t, v(out), sensed reference current,
+    after a small supply step at EMI_STEP_AT: gives tau_slow, the slower of the two decays.
+    emi_TAG_0.txt and emi_TAG_a.txt: t, v(out), v(node disturbed) at zero amplitude and disturbed.
+    Two windows of whole cycles, tau_slow apart, end at the record's end; the first must start at
+    least 7 tau_slow after the sine, and the shift must agree in both within 5 % or 2 uV, else the
+    run fails. PSRR (supply case): first harmonic of the supply pin over that of out, in the later
+    window.
     """
     step = m.read_columns(folder / "step.txt", ncols=3)
-    tau = max(m.decay_time(step[:, 0], step[:, 1], EMI_STEP_AT),
-              m.decay_time(step[:, 0], step[:, 2], EMI_STEP_AT))
+    check_live(folder, step)
+    tau_out = m.decay_time(step[:, 0], step[:, 1], EMI_STEP_AT)
+    tau_iref = m.decay_time(step[:, 0], step[:, 2], EMI_STEP_AT)
+    _emit("tau_out_us", tau_out * 1e6)
+    _emit("tau_iref_us", tau_iref * 1e6)
+    tau = max(tau_out, tau_iref)
     _emit("tau_slow_us", tau * 1e6)
     shifts, psrrs = {}, {}
     for tag, freq in EMI_FREQS.items():
         quiet = m.read_columns(folder / f"emi_{tag}_0.txt", ncols=3)
         loud = m.read_columns(folder / f"emi_{tag}_a.txt", ncols=3)
         end = min(quiet[-1, 0], loud[-1, 0])
-        cycles = emi_window_cycles(freq)
+        cycles = emi_window_cycles(tag)
         # the second window ends on the record's last whole cycle; the first lies tau_slow earlier
         gap = math.ceil(tau * freq) / freq
         start2 = math.floor((end - cycles / freq) * freq + 1e-6) / freq

@@ -1,12 +1,21 @@
 """Tests of jujar/emi.py, the EMI benches' figure script, on synthetic run folders with known
-answers (uneven time grids, a shift that settles, both orders of unequal shifts, missing files)."""
+answers: uneven time grids, a shift that settles, unequal values in both orders wherever a worst
+is picked, a shift that has not settled, a dead circuit, and missing or garbled files."""
 
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from jujar import emi
+
+CASES = Path(__file__).parent / "cases"
+
+SHIFTS = {"1meg": 120e-6, "10meg": -40e-6, "100meg": 5e-6, "1g": 300e-6}
+# first harmonic of out, peak; the supply pin carries 50 mV peak: PSRR = 20 log10(50 mV / this)
+OUT_AMPS = {"1meg": 50e-6, "10meg": 5e-6, "100meg": 0.5e-6, "1g": 50e-9}   # 60, 80, 100, 120 dB
 
 
 def write(path, *columns):
@@ -23,19 +32,32 @@ def figures(capsys, argv):
     return status, values, out.err
 
 
-def emi_folder(folder, tau=1e-6, shifts=None, end=20e-6, points_per_cycle=24, pin_amp=50e-3, out_amp=50e-6):
-    shifts = shifts or {"1meg": 120e-6, "10meg": -40e-6, "100meg": 5e-6, "1g": 300e-6}
+def emi_folder(folder, tau_out=1e-6, tau_iref=0.5e-6, shifts=None, out_amps=None, end=20e-6,
+               record_from=6e-6, creep=0.0, points_per_cycle=24, pin_amp=50e-3,
+               live=(0.5003, 201.4, 130, 272), iref_end=2e-7):
+    """A run folder as the decks write it: live.txt, step.txt (decays of tau_out and tau_iref
+    after the step), and each frequency's quiet and disturbed records from record_from to end.
+    The disturbed output settles to its shift with the slower step decay, and creeps on at
+    `creep` (V/s), a shift that has not settled."""
+    shifts = shifts or SHIFTS
+    out_amps = out_amps or OUT_AMPS
+    settle_tau = max(tau_out, tau_iref)
+    np.savetxt(folder / "live.txt", np.array(live), fmt="%.10g")
     t = np.linspace(0, 40e-6, 4001)
-    step = np.where(t >= emi.EMI_STEP_AT, 1 - np.exp(-(t - emi.EMI_STEP_AT) / tau), 0)
-    write(folder / "step.txt", t, 0.5 + 20e-6 * step, 2e-7 * (1 + 0.01 * step))
+    after = t >= emi.EMI_STEP_AT
+    decay_out = np.where(after, np.exp(-(t - emi.EMI_STEP_AT) / tau_out), 1)
+    decay_iref = np.where(after, np.exp(-(t - emi.EMI_STEP_AT) / tau_iref), 1)
+    # the step moves out by 20 uV and the sensed current by 1 %, each with its own decay
+    write(folder / "step.txt", t, 0.5 + 20e-6 * (1 - decay_out),
+          iref_end * (1 - 0.01 * decay_iref))
     for tag, freq in emi.EMI_FREQS.items():
-        n = int(end * freq * points_per_cycle)
+        n = int((end - record_from) * freq * points_per_cycle)
         # uneven grid: the points crowd on one half of the record
-        u = np.linspace(0, 1, n) ** 1.3
-        t = u * end
-        settle = 1 - np.exp(-t / tau)
+        t = record_from + np.linspace(0, 1, n) ** 1.3 * (end - record_from)
+        settle = 1 - np.exp(-t / settle_tau)
         quiet = 0.5 + 0 * t
-        loud = 0.5 + shifts[tag] * settle + out_amp * np.sin(2 * math.pi * freq * t)
+        loud = (0.5 + shifts[tag] * settle + creep * t
+                + out_amps[tag] * np.sin(2 * math.pi * freq * t))
         pin = 1.2 + pin_amp * np.sin(2 * math.pi * freq * t)
         write(folder / f"emi_{tag}_0.txt", t, quiet, 1.2 + 0 * t)
         write(folder / f"emi_{tag}_a.txt", t, loud, pin)
@@ -45,34 +67,112 @@ def test_emi_known_shifts_and_psrr(tmp_path, capsys):
     emi_folder(tmp_path)
     status, values, err = figures(capsys, ["post", "supply", str(tmp_path)])
     assert status == 0, err
+    assert values["tau_out_us"] == pytest.approx(1.0, rel=0.02)
+    assert values["tau_iref_us"] == pytest.approx(0.5, rel=0.02)
     assert values["tau_slow_us"] == pytest.approx(1.0, rel=0.02)
     assert values["shift_1meg_uv"] == pytest.approx(120, rel=1e-3)
+    assert values["shift_1meg_signed_uv"] == pytest.approx(120, rel=1e-3)
     assert values["shift_10meg_signed_uv"] == pytest.approx(-40, rel=1e-3)
     assert values["shift_10meg_uv"] == pytest.approx(40, rel=1e-3)
+    assert values["shift_100meg_uv"] == pytest.approx(5, rel=1e-3)
     assert values["shift_1g_uv"] == pytest.approx(300, rel=1e-3)
     assert values["shift_max_uv"] == pytest.approx(300, rel=1e-3)
-    assert values["psrr_100meg_db"] == pytest.approx(60, abs=0.05)
+    for tag in emi.EMI_FREQS:
+        assert values[f"drift_{tag}_uv"] < 0.5
+    assert values["psrr_1meg_db"] == pytest.approx(60, abs=0.05)
+    assert values["psrr_10meg_db"] == pytest.approx(80, abs=0.05)
+    assert values["psrr_100meg_db"] == pytest.approx(100, abs=0.05)
+    assert values["psrr_1g_db"] == pytest.approx(120, abs=0.2)
     assert values["psrr_min_db"] == pytest.approx(60, abs=0.05)
+    assert values["live_vout_v"] == pytest.approx(0.5003)
+    assert values["live_iref_na"] == pytest.approx(201.4)
 
 
 def test_emi_worst_in_either_order(tmp_path, capsys):
-    emi_folder(tmp_path, shifts={"1meg": 300e-6, "10meg": -40e-6, "100meg": 5e-6, "1g": 120e-6})
+    # the largest shift and the least PSRR now lie at the other end of the band
+    emi_folder(tmp_path, shifts={"1meg": -300e-6, "10meg": -40e-6, "100meg": 5e-6, "1g": 120e-6},
+               out_amps={"1meg": 50e-9, "10meg": 0.5e-6, "100meg": 5e-6, "1g": 50e-6})
     status, values, err = figures(capsys, ["post", "supply", str(tmp_path)])
     assert status == 0, err
+    assert values["shift_1meg_signed_uv"] == pytest.approx(-300, rel=1e-3)
     assert values["shift_max_uv"] == pytest.approx(300, rel=1e-3)
+    assert values["psrr_1meg_db"] == pytest.approx(120, abs=0.2)
+    assert values["psrr_min_db"] == pytest.approx(60, abs=0.05)
+
+
+def test_emi_tau_slow_is_the_slower_decay(tmp_path, capsys):
+    # the reference current decays slower than the output: tau_slow follows it
+    emi_folder(tmp_path, tau_out=0.4e-6, tau_iref=1.0e-6)
+    status, values, err = figures(capsys, ["post", "supply", str(tmp_path)])
+    assert status == 0, err
+    assert values["tau_out_us"] == pytest.approx(0.4, rel=0.02)
+    assert values["tau_iref_us"] == pytest.approx(1.0, rel=0.02)
+    assert values["tau_slow_us"] == pytest.approx(1.0, rel=0.02)
+
+
+def test_emi_input_case(tmp_path, capsys):
+    emi_folder(tmp_path)
+    status, values, err = figures(capsys, ["post", "input", str(tmp_path)])
+    assert status == 0, err
+    assert values["shift_10meg_signed_uv"] == pytest.approx(-40, rel=1e-3)
+    assert values["shift_max_uv"] == pytest.approx(300, rel=1e-3)
+    assert not any(name.startswith("psrr") for name in values)
 
 
 def test_emi_window_before_settling_fails(tmp_path, capsys):
     # tau = 2.5 us: 7 tau = 17.5 us does not fit before the windows of a 20 us record
-    emi_folder(tmp_path, tau=2.5e-6)
+    emi_folder(tmp_path, tau_out=2.5e-6)
     status, values, err = figures(capsys, ["post", "supply", str(tmp_path)])
     assert status == 1
     assert "before" in err
+    assert "shift_max_uv" not in values
 
 
-def test_emi_missing_run_fails(tmp_path, capsys):
+def test_emi_shift_still_moving_fails(tmp_path, capsys):
+    # the shift creeps on by 10 uV a microsecond: windows 1 us (tau_slow) apart disagree
+    emi_folder(tmp_path, creep=10.0)
+    status, values, err = figures(capsys, ["post", "supply", str(tmp_path)])
+    assert status == 1
+    assert "not settled" in err
+    assert "shift_max_uv" not in values
+
+
+def test_emi_dead_output_fails(tmp_path, capsys):
+    emi_folder(tmp_path, live=(0.47, 201.4, 130, 272))
+    status, values, err = figures(capsys, ["post", "supply", str(tmp_path)])
+    assert status == 1
+    assert "dead" in err
+    assert not any(name.startswith("shift") for name in values)
+
+
+def test_emi_dead_reference_fails(tmp_path, capsys):
+    # live at the op, but the sensed current has left its window by the end of the step run
+    emi_folder(tmp_path, iref_end=20e-12)
+    status, values, err = figures(capsys, ["post", "supply", str(tmp_path)])
+    assert status == 1
+    assert "dead" in err
+    assert not any(name.startswith("shift") for name in values)
+
+
+@pytest.mark.parametrize("name", ["emi_1g_0.txt", "step.txt", "live.txt"])
+def test_emi_missing_file_fails(tmp_path, capsys, name):
     emi_folder(tmp_path)
-    (tmp_path / "emi_1g_0.txt").unlink()
+    (tmp_path / name).unlink()
     status, values, err = figures(capsys, ["post", "supply", str(tmp_path)])
     assert status == 1
     assert "no such file" in err
+    assert "shift_max_uv" not in values
+
+
+def test_emi_garbled_file_fails(tmp_path, capsys):
+    emi_folder(tmp_path)
+    shutil.copy(CASES / "garbled.txt", tmp_path / "emi_100meg_a.txt")
+    status, values, err = figures(capsys, ["post", "supply", str(tmp_path)])
+    assert status == 1
+    assert "emi_100meg_a.txt" in err
+    assert "shift_max_uv" not in values
+
+
+def test_emi_unknown_case_fails(tmp_path, capsys):
+    emi_folder(tmp_path)
+    assert emi.main(["post", "ground", str(tmp_path)]) == 2

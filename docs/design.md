@@ -1,0 +1,88 @@
+# JUJAR design notes
+
+How the first cut of the channel was sized, with the runs that made each number. All figures
+are from the schematic (transistors, the kit's models, estimated wire loads) unless a line says
+otherwise; nothing here is from an extracted layout, and the Python model is not built yet.
+"signoff sim BENCH --corner C" stands for
+`PATH=build/venv/bin:$PATH signoff sim signoff/jujar.toml BENCH --corner C` in the project root.
+
+## 1. Summing-node budget (design review DR-1)
+
+The summing nodes `inp` and `inm` are held only by the pseudo-resistors (PR) and see the gate of
+the OTA's thin-oxide PMOS input devices. Their DC current is the net gate tunnelling current; its
+shot noise is 2q times the sum of the magnitudes of the tunnelling parts.
+
+### Candidate input devices (scratch runs, not kept in the project)
+Op and .noise runs of one sg13_lv_pmos, gate 0.6 V, body on source, 250 nA, drain 0.3 V, at tt /
+ss_cold / ff_hot. Net gate current in pA:
+
+| W / L (um) | tt | ss_cold | ff_hot | note |
+|---|---|---|---|---|
+| 40 / 10 | 32 | 17 | 63 | channel tunnelling grows with L^2 at fixed current |
+| 100 / 4 | 9.3 | 5.1 | 3.1 | |
+| 200 / 2 | 4.7 | 3.7 | -30.6 | sum of magnitudes about 44 / 12 / 181 pA |
+| 400 / 1 | 2.0 | 4.6 | -92 | |
+
+At a fixed area W L (flicker noise about 5e-10 V^2 um^2 / (W L) at 1 Hz) the net current falls
+with L until the overlap parts, which grow with W, take over at ff_hot. W = 200 um, L = 2 um
+(400 um^2, 20 fingers for a common-centroid pair) was chosen as the least worst-corner current
+for the area.
+
+### The chosen pair in the OTA, at the channel's operating point
+`signoff sim pr --corner C` (benches/pr.sp, part 1: the OTA as a follower at {vdd}/2):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| net current into `inp` (inode_pa) | +1.04 pA | +3.16 pA | -68.1 pA |
+| net current into `inm` (iinm_pa) | +0.41 pA | +2.62 pA | -53.5 pA |
+| shot-noise density at 10 Hz (ishot) | 3.69e-15 A/rtHz | 1.68e-15 | 9.40e-15 |
+| sum of magnitudes (isum_pa = ishot^2 / 2q) | 42.6 pA | 8.8 pA | 276 pA |
+
+### What the budget asks, and where it stands
+- Shot noise referred to the input: i_n / (2 pi f Cin), integrated from 1 Hz up, gives
+  i_n / (2 pi Cin) per node. With Cin = 250 pF: 2.35 uVrms a node at tt, 6.0 uVrms at ff_hot;
+  both nodes 3.3 and 8.5 uVrms. The budget line is 4 uVrms for both nodes: met at tt and ss_cold,
+  over at ff_hot by a factor of 2.1, which alone passes the 8 uVrms row. Meeting it at ff_hot needs
+  Cin of about 530 pF (0.35 mm^2 of MIM per side) or a sum of magnitudes under about 62 pA, that
+  is an input pair of about a quarter of the area, whose flicker noise would then double.
+- f_L <= 1 Hz at ff_hot (row band_low: 2 Hz) with Cf = 2.5 pF needs r_inc >= 64 GOhm at
+  -68 pA. For any element whose DC drop grows at least as fast as its current (diode chains,
+  resistors) r_inc |I| stays at or below the drop, so the drop would be 4.4 V (2.2 V for 2 Hz).
+  Only an element whose current tracks the node current (a saturated device with a tracking bias)
+  or a cancellation of the gate current itself can meet it.
+- DC drop target I_net / (2 pi f_L Cf) < 50 mV: the diode-chain PR drops 84 mV at tt, 272 mV at
+  ss_cold and -125 mV at ff_hot (`signoff sim pr`, part 2).
+
+Choice for this first cut: Cin = 250 pF (one cap_cmim of the area of 100 units of 2.50 pF),
+Cf = 2.5 pF (one unit), ratio 100; pair W = 200 um, L = 2 um; PR of two anti-parallel pairs of
+diode-connected PMOS (4 um / 1 um) in series, bodies on vdd. With them the channel meets gain,
+band and noise at tt, and misses band_low (20.6 Hz) and noise (10.5 uVrms) at ff_hot
+(`signoff sim ac --corner ff_hot`, `signoff sim noise --corner ff_hot`). The analysis above says
+that no sizing of a diode-type PR meets band_low at ff_hot with this input device; the attempts at
+other PR structures are in the failures notes (section "Pseudo-resistor").
+
+## 2. OTA (`cells/jujar_ota.spice`)
+Two-stage Miller OTA: PMOS pair in its own n-well with the bodies on the tail (`nw`), NMOS mirror
+load, NMOS output device with a PMOS load from `vbp`, Cc (cap_cmim, 3.2 pF) and Rz (rhigh,
+130 kOhm at tt) in series from `out` to the first-stage output, matched rppd gate resistors of
+75 kOhm at the pair (design review DR-3). Tail 3 units (600 nA at tt), load 6 units.
+
+| figure (signoff sim follower / split) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| follower PM (deg) | 76.2 | 83.5 | 65.0 |
+| follower UGF (kHz) | 404 | 286 | 606 |
+| first-stage output (V), DR-8 >= 0.22 | 0.302 | 0.352 | 0.265 |
+| OTA supply current (uA) | 1.81 | 1.15 | 3.37 |
+| split of the input disturbance at 10 MHz (%) | 1.13 | 1.12 | 1.11 |
+| split at 100 MHz / 1 GHz (%) | 0.037 / 0.0004 | 0.034 / 0.0004 | 0.039 / 0.0004 |
+
+Scratch runs of the same fixture (not kept in the project): gate load on `vbp` 0.81 pF at tt;
+systematic offset under 0.35 mV; follower output noise 1 Hz to 1 kHz 5.6 uVrms tt, 5.8 ss_cold,
+5.5 ff_hot. The architecture's line "pair flicker + thermal <= 5 uVrms" is not met by the OTA as a
+whole (pair, mirror and gate resistors together); the channel's noise row is met at tt (6.6 uVrms).
+
+## 3. Channel at tt
+`signoff sim ac / noise / idd / loop / channel --corner tt`: gain 39.52 dB at 100 Hz, f_L 0.91 Hz,
+f_H 4.58 kHz, noise 6.57 uVrms, supply current 2.58 uA, loop PM 90.8 deg, transient gain at 40 Hz
+through the electrode model 39.56 dB. The output sits 50 mV above the mid-rail reference, the
+difference of the two PR drops at their leakage currents.
