@@ -247,12 +247,16 @@ def double_injection(t_v, t_i):
     return (t_v * t_i - 1) / denominator
 
 
-def decay_time(t, y, t_step, final=None):
+def decay_time(t, y, t_step, final=None, depth=6):
     """Slow time constant seen after a small step at t_step.
 
-    The excursion |y - final| is followed from its largest value; tau is half the time it takes
-    to fall from 1/e to 1/e^3 of that value, so a fast part that is gone by then does not hide a
-    slower tail (design review DR-7). final defaults to the last value.
+    The excursion |y - final| is followed from its largest value down through the levels
+    peak / e^k, k = 1 ... depth. Over each span of two e-folds, from peak / e^k to peak / e^(k+2),
+    the local time constant is half the time taken; the largest of them is returned, so a fast
+    part does not hide a slower tail that still stands above peak / e^depth where the fast part
+    has gone (design review DR-7): with depth 6, a tail of a tenth of the fast part at the peak is
+    found, one of a hundredth is not (a listed miss in the tests). Levels the record does not
+    reach are left out. final defaults to the last value.
 
     Raises MeasureError when the step moved nothing or the excursion has not fallen to 1/e^3 of
     its peak by the end of the record.
@@ -270,12 +274,18 @@ def decay_time(t, y, t_step, final=None):
         raise MeasureError("the step moved nothing")
 
     def last_above(level):
+        """Time of the last fall through level, or None where the record ends above it."""
         above = np.nonzero(dev > level)[0]
         last = int(above[-1])
         if last >= len(ta) - 2:
-            raise MeasureError("the excursion has not decayed to 1/e^3 by the end of the record")
+            return None
         d0, d1 = dev[last], dev[last + 1]
         frac = (d0 - level) / (d0 - d1) if d0 != d1 else 0.0
         return ta[last] + frac * (ta[last + 1] - ta[last])
 
-    return float((last_above(peak / math.e ** 3) - last_above(peak / math.e)) / 2)
+    crossings = [last_above(peak / math.e ** k) for k in range(1, depth + 1)]
+    if crossings[2] is None:
+        raise MeasureError("the excursion has not decayed to 1/e^3 by the end of the record")
+    local = [(crossings[k + 2] - crossings[k]) / 2 for k in range(depth - 2)
+             if crossings[k + 2] is not None]
+    return float(max(local))

@@ -273,10 +273,32 @@ def test_decay_time_takes_the_slow_part_of_two():
     fast, slow = 0.2e-6, 3e-6
     t = np.linspace(0, 60e-6, 12001)
     y = 1.0 - 30e-6 * np.exp(-t / fast) - 10e-6 * np.exp(-t / slow)   # undershoot, slow tail
-    tau = m.decay_time(t, y, 0.0)
-    # 1/e of the 40 uV peak falls at 0.33 us (the fast part), 1/e^3 at 4.84 us (the slow tail):
-    # tau reads 2.25 us, near the slow pole, not the fast one
-    assert tau == pytest.approx(2.25e-6, rel=0.02)
+    # from 1/e^4 of the 40 uV peak down, the slow tail alone is left: its 3 us is the answer
+    assert m.decay_time(t, y, 0.0) == pytest.approx(slow, rel=0.02)
+
+
+def test_decay_time_slow_tail_under_a_tenfold_fast_part():
+    fast, slow = 0.1e-6, 0.75e-6
+    t = np.linspace(0, 20e-6, 40001)
+    y = 0.5 + 100e-6 * np.exp(-t / fast) + 10e-6 * np.exp(-t / slow)
+    assert m.decay_time(t, y, 0.0) == pytest.approx(slow, rel=0.03)
+
+
+def test_decay_time_order_of_the_parts_does_not_matter():
+    # the same two time constants with the amplitudes swapped: the slow one either way
+    t = np.linspace(0, 20e-6, 40001)
+    a = 0.5 + 10e-6 * np.exp(-t / 0.1e-6) + 100e-6 * np.exp(-t / 0.75e-6)
+    b = 0.5 + 100e-6 * np.exp(-t / 0.1e-6) + 10e-6 * np.exp(-t / 0.75e-6)
+    assert m.decay_time(t, a, 0.0) == pytest.approx(0.75e-6, rel=0.03)
+    assert m.decay_time(t, b, 0.0) == pytest.approx(0.75e-6, rel=0.03)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a tail under about 1/20 of the fast part at "
+                   "the peak lies below the deepest level followed (1/e^6) and is not seen")
+def test_decay_time_slow_tail_under_a_hundredfold_fast_part():
+    t = np.linspace(0, 20e-6, 40001)
+    y = 0.5 + 100e-6 * np.exp(-t / 0.1e-6) + 1e-6 * np.exp(-t / 0.75e-6)
+    assert m.decay_time(t, y, 0.0) == pytest.approx(0.75e-6, rel=0.1)
 
 
 def test_decay_time_not_decayed_fails():
