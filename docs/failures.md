@@ -72,3 +72,56 @@ showed it.
 - **What failed:** in any transient the fixture's supply and input fell to 0 V (the sine sources
   carried offset 0 while their DC value was set only for the op).
 - **Fix:** the sine offsets repeat the DC values, `sin({vdd} ...)` and `sin(0.5 ...)`.
+
+## EMI benches: the first transient ran at 0 V supply
+- **What failed:** the first timing run of the supply case averaged the output at 0.08 V.
+- **Cause:** the fixture's sources were `dc {vdd} sin(0 ...)`; ngspice takes the DC value for the
+  op only, and the transient follows the sine's own offset.
+- **Fix:** the decks set both sources in full with `alter`, and the fixture's sine offsets repeat
+  the DC values.
+
+## EMI benches: tau_slow read from the fast part
+- **What failed:** a 1 ns supply step read the reference loop's time constant as 0.41 us against
+  a slow tail of 0.75 us.
+- **Cause:** the step's edge kicked the sensed current by 22 nA, so the 1/e and 1/e^3 levels of the
+  peak fell inside the fast part; `jujar/measure.decay_time` then followed only the first three
+  e-folds.
+- **Fix:** 200 ns edges on the step; `decay_time` follows six e-folds and takes the slowest local
+  time constant (tests: a tail a tenth of the fast part is found; a hundredth is a listed miss).
+
+## EMI benches: smaller traps
+- ngspice's `set list = ( 1meg ... )` turns the words into numbers (1meg -> 1000000), so the files
+  were misnamed; the decks loop over literal words.
+- `signoff sim` without `--samples 0` also ran the eight mismatch samples: 13 CPU-minutes for one
+  look at one bench.
+- The first windows (20 cycles at 1 MHz, 2 us above 10 MHz) could not fit 7 tau_slow inside the
+  record and made the 1 GHz runs long (design review DR-10): windows are now 10 / 20 / 50 / 200
+  cycles at 1 MHz / 10 MHz / 100 MHz / 1 GHz.
+
+## EMI input case misses at ss_cold (open)
+- **What failed:** `emi_input` at ss_cold: 1209 uV at 1 MHz (row 1000 uV); 906 uV at tt and 760 uV
+  at ff_hot, above the architecture's 300 uV target.
+- **Cause:** under study; 1 MHz lies above the follower's unity-gain frequency (286 kHz at
+  ss_cold), where the pair sees most of the 50 mV.
+- **Fix:** open, see `signoff/pending`.
+
+## Pseudo-resistor: diode chain rectifies 12 to 20 mV (open)
+- **What failed:** `pr` with 50 mV peak at 1 MHz across the PR at the node's current: the drop
+  shifts by -12.2 mV at tt, -20.4 mV at ss_cold, +11.8 mV at ff_hot (project row 700 uV).
+- **Cause:** each conducting diode is exponential in its own source voltage against a fixed gate
+  and body; a sine of peak a moves the drop by about -n U_T ln I0(a / n U_T) per pair, and adding
+  fixed-gate elements adds the same second-order term for each.
+- **Attempt (not kept):** back-to-back PMOS 1 um / 1 um with gates and well on their common node,
+  centred by two 0.5 pF cap_cmim: 268 uV at ff_hot (drop -56 mV, r_inc 1.4 GOhm), but a drop of
+  1.64 V at ss_cold, where its saturation current (0.085 pA) is far below the node current
+  (3.2 pA); the saturation current of such an element spans 1100x over the corners, the node
+  current 20x. A narrow variant (0.15 um / 10 um) saturated at every corner (1.6 to 2.1 V).
+- **Fix:** open; a gate bias that tracks the node current is the direction.
+
+## Pseudo-resistor bench: method traps
+- A 1e12 V/A current sense made the Newton iteration resolve currents far below its tolerance:
+  about 60 iterations a time point, 5 minutes a run; a 1 V/A sense fixed it.
+- `abstol = 1e-17` broke the operating point; the default is kept.
+- Windows of 10 to 30 us misread rectification (-9.5 pA where long runs read +0.2 pA): an inner
+  node drifting over milliseconds passes capacitive current. The bench runs 2000 cycles and
+  checks that two windows 500 cycles apart agree.
