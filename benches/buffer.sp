@@ -2,8 +2,8 @@ jujar_buf: unity-gain follower with the 2 pF sample load, loop gain and phase ma
 * The buffer's feedback is inside the cell, so the loop gain comes from the closed-loop
 * response of the unity follower: H = v(out)/v(in), L = H / (1 - H), from .ac at the op.
 * Liveness first (design review DR-4): the op must converge, the output must sit within 20 mV of
-* the input's DC, and the reference current sensed on vbp must lie in its corner's window;
-* pm_deg and ugf_hz print as failing values (-999) otherwise.
+* the input's DC, and the reference current sensed on vbp must lie in the refsense fixture's
+* window at the run's temperature; pm_deg and ugf_hz print as failing values (-999) otherwise.
 .include ../cells/jujar_ref.spice
 .include ../cells/jujar_buf.spice
 
@@ -16,9 +16,7 @@ vibuf vdd vdd_buf dc 0
 * bias: the channel's reference; refsense copies I_u from vbp into its ammeter
 xref vbp vbn vdd 0 jujar_ref
 .include fixtures/refsense.spice
-* the live window of refsense as node voltages, to read it in .control
-vwin_lo win_lo 0 dc {iref_min_na}
-vwin_hi win_hi 0 dc {iref_max_na}
+* the live window at this corner and temperature: nodes refsense_lo and refsense_hi of refsense
 
 * input: mid-rail through 50 ohm, ac 1 for the closed-loop response
 vin vin_src 0 dc {vdd/2} ac 1
@@ -36,14 +34,16 @@ let ibuf_ua = -999
 let pm_deg = -999
 let ugf_hz = -999
 let live = 0
+let ilo = -999
+let ihi = -999
 op
 * a failed op leaves no vectors: the lets below then fail and the sentinels stand
 let vout_v = v(out)
 let voff_mv = 1000*(v(out) - v(in))
 let iref_na = 1e9*i(vrefsense)
 let ibuf_ua = 1e6*i(vibuf)
-let ilo = v(win_lo)
-let ihi = v(win_hi)
+let ilo = v(refsense_lo)
+let ihi = v(refsense_hi)
 if abs(voff_mv) < 20
   if iref_na > ilo
     if iref_na < ihi
@@ -54,6 +54,8 @@ end
 echo "vout_v = $&vout_v"
 echo "voff_mv = $&voff_mv"
 echo "iref_na = $&iref_na"
+echo "iref_lo_na = $&ilo"
+echo "iref_hi_na = $&ihi"
 echo "ibuf_ua = $&ibuf_ua"
 echo "live = $&live"
 ac dec 100 10 1g

@@ -15,8 +15,8 @@
 * Systematic offset: in a follower mn2 has V_DS = V_GS, and mn1's drain sits on the mirror diode.
 * The PMOS mirror is sized for a large V_SG (moderate inversion, long L) so that the diode node
 * sits near `out`: mn1/mn2 and mp3/mp4 then see nearly equal drain voltages, and DIBL and
-* channel-length modulation cancel. Offset from op runs: +3.4 mV tt, -0.9 mV ss_cold, +7.9 mV
-* ff_hot at in = 0.6 V (bench-side 200 nA bias scaled 1, 0.65, 1.7).
+* channel-length modulation cancel. Offset from the buffer bench (benches/buffer.sp: jujar_ref as
+* the bias, in = {vdd}/2): +2.95 mV tt, +0.43 mV ss_cold, +5.35 mV ff_hot.
 *
 * Headroom: at ss_cold (1.08 V, 0 C) with `in` at 0.34 V (mid-rail minus 0.2 V) the tail node
 * sits at about 0.15 V; the tail still carries about 90 % of its current there.
@@ -33,8 +33,9 @@ xmp4 out d1 vdd vdd sg13_lv_pmos w=2u l=10u ng=1
 * mn5: tail, k = 2 units of the bias interface (w = 2 x 2u, ng = 2, the unit's L = 4u): 400 nA at
 * tt, inside the block's 0.6 uA budget, with slew 0.2 V/us into 2 pF
 xmn5 tail vbn vss vss sg13_lv_nmos w=4u l=4u ng=2
-* wire load (estimate): mirror node d1, about 50 um of Metal1/Metal2 inside the cell
-cw_d1 d1 vss 5f
-* wire load (estimate): tail node, about 30 um of Metal1 inside the cell
-cw_tail tail vss 3f
+* wire load (estimate, the kit's cparasitic): mirror node d1, about 50 um of Metal1/Metal2 inside
+* the cell
+xcw_d1 d1 vss cparasitic c=5f
+* wire load (estimate, the kit's cparasitic): tail node, about 30 um of Metal1 inside the cell
+xcw_tail tail vss cparasitic c=3f
 .ends jujar_buf

@@ -51,11 +51,11 @@ xmnsd su vbn vss vss sg13_lv_nmos w=1u l=4u ng=1
 * source on vbn gives it negative V_GS (leakage only) once su is low and vbn is live
 xmns1 vbp su vbn vss sg13_lv_nmos w=0.5u l=1u ng=1
 
-* ---- wire loads (estimates, dropped once the block is drawn) ----
+* ---- wire loads (estimates, dropped once the block is drawn): the kit's cparasitic ----
 * wire load: vbp route inside the cell, about 100 um of Metal2
-cw_vbp vbp vss 10f
+xcw_vbp vbp vss cparasitic c=10f
 * wire load: vbn route inside the cell, about 100 um of Metal2
-cw_vbn vbn vss 10f
+xcw_vbn vbn vss cparasitic c=10f
 * wire load: resistor head node vr, about 50 um of Metal1
-cw_vr vr vss 5f
+xcw_vr vr vss cparasitic c=5f
 .ends jujar_ref
