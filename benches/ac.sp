@@ -20,9 +20,10 @@ vtap_vbp vbp xdut.xch.vbp dc 0
 * differential signal: +-0.5 at the two leads' EMFs, referred to the body
 vsp sp body dc 0 ac 0.5
 vsn sn body dc 0 ac 0.5 180
-* the reference's live window (fixtures/refsense.spice) as node voltages the control block can read
-vwmin wmin 0 dc {iref_min_na}
-vwmax wmax 0 dc {iref_max_na}
+* the reference's live window at this corner and temperature (refsense_lo, refsense_hi of
+* fixtures/refsense.spice), copied to nodes the control block reads
+vwmin wmin refsense_lo dc 0
+vwmax wmax refsense_hi dc 0
 
 .control
 op

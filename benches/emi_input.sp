@@ -39,9 +39,10 @@ vamp amp 0 dc {dvin}
 vfine fine 0 dc {emi_fine}
 * unity-gain follower: the output drives the inverting input directly
 vfb out fb dc 0
-* the reference's live window (fixtures/refsense.spice) as node voltages the control block reads
-vwin_lo win_lo 0 dc {iref_min_na}
-vwin_hi win_hi 0 dc {iref_max_na}
+* the reference's live window at this corner and temperature (refsense_lo, refsense_hi of
+* fixtures/refsense.spice), copied to nodes the control block reads
+vwin_lo win_lo refsense_lo dc 0
+vwin_hi win_hi refsense_hi dc 0
 
 .control
 set wr_singlescale

@@ -19,9 +19,10 @@ jujar_ota: loop gain of the OTA as a unity-gain follower at 0.5 V with 1 pF (ota
 vprobe fb out dc 0 ac 1
 * the current injection into fb, off in the first run
 iprobe 0 fb dc 0 ac 0
-* the live window of refsense as node voltages, to read it in .control
-vwin_lo win_lo 0 dc {iref_min_na}
-vwin_hi win_hi 0 dc {iref_max_na}
+* the reference's live window at this corner and temperature (refsense_lo, refsense_hi of
+* fixtures/refsense.spice), copied to nodes the control block reads
+vwin_lo win_lo refsense_lo dc 0
+vwin_hi win_hi refsense_hi dc 0
 
 .control
 * sentinels: every figure fails unless the analyses below ran and the circuit is live

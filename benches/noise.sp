@@ -20,9 +20,10 @@ xdut elp eln vref out vdd 0 jujar_channel
 vtap_vbp vbp xdut.xch.vbp dc 0
 vsp sp body dc 0 ac 1
 vsn sn body dc 0
-* the reference's live window (fixtures/refsense.spice) as node voltages the control block can read
-vwmin wmin 0 dc {iref_min_na}
-vwmax wmax 0 dc {iref_max_na}
+* the reference's live window at this corner and temperature (refsense_lo, refsense_hi of
+* fixtures/refsense.spice), copied to nodes the control block reads
+vwmin wmin refsense_lo dc 0
+vwmax wmax refsense_hi dc 0
 
 .control
 op

@@ -24,9 +24,10 @@ jujar_ota: split of an input disturbance across the input pair (design review DR
 
 * the follower's feedback: out to the inverting input
 vfb fb out dc 0
-* the live window of refsense as node voltages, to read it in .control
-vwin_lo win_lo 0 dc {iref_min_na}
-vwin_hi win_hi 0 dc {iref_max_na}
+* the reference's live window at this corner and temperature (refsense_lo, refsense_hi of
+* fixtures/refsense.spice), copied to nodes the control block reads
+vwin_lo win_lo refsense_lo dc 0
+vwin_hi win_hi refsense_hi dc 0
 
 .control
 * sentinels: every figure fails unless the analyses below ran and the circuit is live
