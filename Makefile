@@ -67,23 +67,7 @@ emi-resolution: $(VENV)/bin/python3
 	done; exit $$status
 
 pending:
-	@echo "== signoff/# Design review DR-6, outside CI: each EMI bench at tt as in CI and again with tmax halved and
-# reltol 1e-5 (emi_fine=1); every signed shift must move by under 5 % or 2 uV. Results are
-# recorded in docs/review.md. About 4 minutes.
-RES := build/resolution
-emi-resolution: $(VENV)/bin/python3
-	@rm -rf $(RES); mkdir -p $(RES)
-	@set -e; status=0; for pair in emi_supply:supply emi_input:input; do \
-	  bench=$${pair%%:*}; case=$${pair##*:}; \
-	  $(SIGNOFF) sim signoff/jujar.toml $$bench --corner tt --samples 0 -j 1 --out $(RES)/base_$$bench > $(RES)/base_$$bench.log 2>&1; \
-	  $(SIGNOFF) sim signoff/jujar.toml $$bench --corner tt --samples 0 -j 1 --at emi_fine=1 --out $(RES)/fine_$$bench > $(RES)/fine_$$bench.log 2>&1; \
-	  $(PYTHON) -m jujar.emi $$case $(RES)/base_$$bench/spec/$$bench/tt > $(RES)/$$bench.base.txt; \
-	  $(PYTHON) -m jujar.emi $$case $$(ls -d $(RES)/fine_$$bench/spec/$$bench/tt_emi_fine_*) > $(RES)/$$bench.fine.txt; \
-	  echo "== $$bench at tt, base -> fine"; \
-	  $(PYTHON) -m jujar.resolution $(RES)/$$bench.base.txt $(RES)/$$bench.fine.txt || status=1; \
-	done; exit $$status
-
-pending: rows not met and parts not built"
+	@echo "== signoff/pending: rows not met and parts not built"
 	@cat signoff/pending
 
 clean:
