@@ -86,3 +86,39 @@ whole (pair, mirror and gate resistors together); the channel's noise row is met
 f_H 4.58 kHz, noise 6.57 uVrms, supply current 2.58 uA, loop PM 90.8 deg, transient gain at 40 Hz
 through the electrode model 39.56 dB. The output sits 50 mV above the mid-rail reference, the
 difference of the two PR drops at their leakage currents.
+
+## 4. Bias reference (`cells/jujar_ref.spice`)
+Self-biased beta multiplier: an NMOS pair of 1 : 8 fingers with an rhigh resistor (about
+660 kOhm at tt) under the wide device, so the branch current is n U_T ln 8 / R, PTAT over rhigh;
+a PMOS mirror of half-unit devices, so that a unit PMOS (4 um / 4 um) on `vbp` or a unit NMOS
+(2 um / 4 um) on `vbn` carries the unit current I_u. The start-up senses DC, with no capacitor:
+a weak PMOS stack pulls node `su` up, a copy of the NMOS diode pulls it down once the loop
+carries current, and an NMOS injector from `vbp` into `vbn` conducts only while `su` is high.
+
+| figure (signoff sim startup) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| unit current I_u at the op (iref_op_na) | 201.4 nA | 127.9 nA | 373.9 nA |
+| settle within 2 %, 10 us supply ramp from 0 (settle_ramp_us) | 11.55 us | 14.42 us | 11.12 us |
+| settle within 2 %, released from the dead state at full supply (settle_dead_us) | 2.33 us | 4.08 us | 0.85 us |
+
+Row startup (at most 50 us): settle_us is the later of the two cases, 11.55 / 14.42 / 11.12 us.
+The live window that every bench checks (fixture `benches/fixtures/refsense.spice`) is a fit of
+I_u over the rhigh corner, the supply and the temperature, within 1.1 % of 105 op runs, widened
+by 0.70 to 1.30 for mismatch (20 fixed-seed samples at tt: 4.9 % one sigma). The reference
+loop's slow time constant (design review DR-5) reads about 0.97 us at ss_cold in the scratch
+runs of the start-up study (not kept), and 0.87 / 1.33 / 0.72 us as the follower's tau_slow in
+the EMI benches (section 6), well inside the EMI records. Scratch runs of the same bench with
+ramps of 1 us and 10 ms: with a 10 ms ramp the settle time (about 9.3 ms) is set by the ramp
+itself. The planted fault `ref_no_startup` (injector gate on its own source) is caught by the
+dead-state case at ss_cold only: at tt and ff_hot leakage lifts the loop within the record
+(settle 32 us and 11 us in a patched copy).
+
+## 5. Buffer (`cells/jujar_buf.spice`)
+Five-transistor NMOS-input follower from the feedback node to the 2 pF sample load, tail of two
+unit NMOS on `vbn`; the output is the dominant pole.
+
+| figure (signoff sim buffer) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| phase margin, 2 pF (row buffer_pm >= 55 deg) | 81.2 deg | 83.1 deg | 79.0 deg |
+| offset at {vdd}/2 | 2.95 mV | 0.43 mV | 5.35 mV |
+| supply current | 0.52 uA | 0.34 uA | 0.93 uA |

@@ -34,6 +34,22 @@ showed it.
   1.3 mV from the reference.
 - **Fix:** open; see the pseudo-resistor's entry and `signoff/pending`.
 
+## Start-up bench passed a reference without its start-up (design review DR-4, second review case 1)
+- **What failed:** the first `startup` bench ramped the supply from 0 V with every node at 0 and
+  read a settle time even with the start-up injector disabled.
+- **Cause:** a ramp from all nodes at 0 starts the PMOS gates at 0 V, so the beta multiplier
+  starts by itself; and a reference that never starts carries a steady leakage current, which a
+  bare "stays within 2 % of its final value" reads as settled.
+- **Fix:** a second case holds the zero-current state in the initial op (`.ic` on `vbp` and
+  `vbn` without `uic`; with `uic` every other node would start at 0 too and the case would be a
+  second ramp) and releases it at t = 0; settle_us is the later of the two cases, and reads a
+  failing value unless the live op converged inside the reference window and the record ends
+  inside that window and within 2 % of the op. Planted fault `ref_no_startup` guards it; a
+  `.nodeset` on the dead state is no test, as the op leaves it (bench parameter dead_nodeset).
+- **Also met:** the first liveness window was set from the supply alone, while the unit current
+  follows the rhigh corner and the temperature (128 to 375 nA over the corners); the window now
+  follows rsh_rhigh, the supply and the temperature (refsense fixture).
+
 ## Channel output offset of 30 to 54 mV
 - **What failed:** the first liveness check (output within 50 mV of the reference) failed in the
   `loop` bench at tt (53.9 mV) while `ac` read 49.98 mV on the same circuit.
