@@ -51,7 +51,7 @@ end
 let offset_mv = abs(vout_dc_v - vref_dc_v) * 1e3
 echo "vout_offset_mv = $&offset_mv"
 if offset_mv > 100
-  echo "dead: the output is not at the mid-rail reference"
+  echo "not live: the output is more than 100 mV from the mid-rail reference"
   quit 1
 end
 save vsup#branch vrefsense#branch wmin wmax

@@ -87,6 +87,18 @@ f_H 4.58 kHz, noise 6.57 uVrms, supply current 2.58 uA, loop PM 90.8 deg, transi
 through the electrode model 39.56 dB. The output sits 50 mV above the mid-rail reference, the
 difference of the two PR drops at their leakage currents.
 
+At ff_hot (`signoff sim ... --corner ff_hot`): gain 39.33 dB, f_L 20.6 Hz (band_low missed),
+f_H 8.48 kHz, noise 10.5 uVrms (missed), supply current 4.73 uA, loop PM 90.6 deg, transient
+gain at 40 Hz 32.5 dB (function missed: the 40 Hz signal sits one octave above f_L).
+
+At ss_cold no channel figure is measured: the channel's only DC state has the output 248 mV
+above the reference (scratch transients, failures notes), out of the benches' 100 mV liveness
+window, and ngspice's op does not reach it. The pseudo-resistors' resistance near zero current
+(about 1.75 TOhm at 0 C on the ss process) turns the sub-picoampere difference between the two
+summing nodes' gate currents into drops of +184 mV and -63 mV. This, the pseudo-resistor's
+rectification and band_low at ff_hot are the weak points of the plan that this cut shows: all
+three ask for a pseudo-resistor whose resistance follows a bias, not its own current.
+
 ## 4. Bias reference (`cells/jujar_ref.spice`)
 Self-biased beta multiplier: an NMOS pair of 1 : 8 fingers with an rhigh resistor (about
 660 kOhm at tt) under the wide device, so the branch current is n U_T ln 8 / R, PTAT over rhigh;

@@ -24,15 +24,37 @@ showed it.
   (408.5 um square); the drawn array stays 100 units. With it the op converges at tt and the
   summing nodes sit 15 mV from the reference.
 
-## Channel operating point does not converge at ss_cold (open)
-- **What failed:** at ss_cold every channel bench (`ac`, `noise`, `idd`, `loop`, `channel`) falls
-  back to ngspice's transient operating point, which leaves the output at 0.14 V; the benches stop
-  as dead (liveness, design review DR-4).
-- **Cause:** the pseudo-resistor of diode-connected PMOS near zero current has an incremental
-  resistance far above a TOhm at 0 C: Newton iterations on the summing nodes do not converge. With
-  a linear 1 GOhm resistor in its place (scratch run) the op converges at ss_cold with the output
-  1.3 mV from the reference.
-- **Fix:** open; see the pseudo-resistor's entry and `signoff/pending`.
+## Channel output 248 mV from the reference at ss_cold; benches stop there (open)
+- **What failed:** at ss_cold every channel bench (`ac`, `noise`, `idd`, `loop`, `channel`) stops
+  as not live (design review DR-4): ngspice's direct op, gmin and source stepping fail ("singular
+  matrix" at the OTA's Rz node), and its default 10 us transient op leaves the output at 0.14 V,
+  which is no DC state (the non-inverting summing node at 0.24 V would need tens of pA through
+  its pseudo-resistor).
+- **Cause, a circuit fault and not only a numerical one:** scratch decks made from the `ac` run at
+  ss_cold (not kept). A 300 s transient from a 10 us power-up ramp settles by about 100 s at out
+  0.7875 V, reference 0.540 V, summing nodes 0.7238 / 0.7241 V, tail 1.013 V (gmin 1e-15 or 1e-11
+  moves it by 0.3 mV); an op seeded with `.nodeset` from that state converges at once to the same
+  point (out 0.7882 V, I_u 127.9 nA). In a follower sweep the gate current at `inp` falls
+  steadily as the common mode rises (+3.14 pA at 0.54 V, +0.63 pA at 0.72 V) and a PR's current
+  rises steadily with its drop, so this DC state is the only one. Near zero current the
+  pseudo-resistor's incremental resistance is about 1.75 TOhm at ss_cold (2.9 GOhm ff_hot,
+  108 GOhm tt, 330 GOhm ss at 27 C, 430 GOhm tt at 0 C: +-20 mV sweeps of the cell alone), so the
+  0.5 to 0.9 pA difference of the two gate currents becomes drops of +184 mV and -63 mV. Output
+  minus reference in the same settled transient: tt 27 C +52 mV, ss 27 C 1.08 V +89 mV, tt 0 C
+  1.2 V +168 mV, ss 0 C 1.2 V +297 mV, ss_cold +248 mV, ff_hot -28 mV: cold is the main cause,
+  and tt at 0 C, inside the specification's range, would also fail.
+- **Tried:** wider PR devices (scratch, `ac` at tt and the settled ss_cold transient): 4 um
+  as drawn f_L 0.91 Hz, +248 mV; 8 um 1.40 Hz, +190 mV; 16 um 2.21 Hz (band_low missed), +96 mV.
+  The zero-current resistance spreads about 600x over the corners; the liveness window at
+  ss_cold (about 200 GOhm at most) and band_low at tt (at least about 32 GOhm) leave 6x.
+  On the bench side, ngspice's transient op alone (`optran 0 0 0 10m 300 0`) reaches the true
+  state at ss_cold (out 0.7876 V; 1000 s moves it 0.05 mV) but fails at tt ("timestep too
+  small"; with 1 ms steps it takes 220 s and reads 53.8 mV against the direct op's 50.0 mV);
+  `optran 1 1 1 10m 300 0` after the failed stepping ends at 0.697 V, which is no DC state
+  either. The benches keep ngspice's default op.
+- **Fix:** open. It needs a pseudo-resistor whose resistance is set by a bias that tracks a
+  reference current (the direction of the pseudo-resistor's entry below), or gate currents at
+  the two summing nodes matched far better than 0.5 pA; see `signoff/pending`.
 
 ## Start-up bench passed a reference without its start-up (design review DR-4, second review case 1)
 - **What failed:** the first `startup` bench ramped the supply from 0 V with every node at 0 and
