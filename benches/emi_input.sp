@@ -18,10 +18,12 @@ JUJAR emi_input: rectified DC shift of the OTA follower with a sine on its input
 * Record length: the judged windows (whole cycles, counted as in jujar/emi.py) end at the
 * record's end; the earlier of the two lies tau_slow before the later one and must start at least
 * 7 tau_slow after the sine. The deck takes tau_slow from its own step run (the same 1/e to 1/e^3
-* rule as jujar/measure.decay_time) and runs each frequency to 8.5 tau + the window + two cycles,
-* so the earlier window starts near 7.5 tau; jujar/emi.py measures tau again and fails the run
-* when a window starts too early. A tau_slow above 3 us stops the run (DR-10: the 1 GHz runs'
-* point count grows with it).
+* rule as jujar/measure.decay_time) and runs each frequency to 12 tau + the window + two cycles,
+* so the earlier window starts near 11 tau. jujar/emi.py measures tau again (six e-folds; in
+* scratch runs of other OTA sizings it read up to 1.9 times this estimate, where `out` crosses
+* its final value after the step) and fails the run when a window starts before 7 of its tau:
+* 12 tau allows 1.5 times the estimate (8.5 tau allowed 1.06). A tau_slow above 3 us stops the
+* run (DR-10: the 1 GHz runs' point count grows with it).
 * Time step, fixed: tmax = period / 20 at 1, 10 and 100 MHz and period / 10 at 1 GHz, where the
 * runs cost the most points (DR-10). The parameter emi_fine=1 halves every tmax and sets
 * reltol=1e-5: the resolution check of design review DR-6, run outside CI.
@@ -178,8 +180,8 @@ foreach tag 1meg 10meg 100meg 1g
   let fq = freqs[k]
   let per = 1/fq
   let tmx = per/ppc[k]
-  * record: 8.5 tau, the window, two more cycles (the tau gap's rounding and a spare)
-  let tstop = per*ceil((8.5*$tau + ncyc[k]*per)/per + 2)
+  * record: 12 tau, the window, two more cycles (the tau gap's rounding and a spare)
+  let tstop = per*ceil((12*$tau + ncyc[k]*per)/per + 2)
   * write only the part the windows can use: from 6 tau on
   let tstart = per*floor(6*$tau/per)
   set fq = "$&fq"

@@ -24,8 +24,8 @@ JUJAR startup: bias reference power-up, ramp from 0 and dead state released, sen
 * The live window is the refsense fixture's window at the run's temperature (nodes refsense_lo,
 * refsense_hi, read after the op).
 *
-* Load on vbp and vbn: a stand-in for the channel's bias devices (9 unit PMOS gates on vbp, 3
-* unit NMOS gates on vbn), plus the refsense unit PMOS: 10 unit PMOS gates on vbp in all.
+* Load on vbp and vbn: a stand-in for the channel's bias devices (13 unit PMOS gates on vbp, 3
+* unit NMOS gates on vbn), plus the refsense unit PMOS: 14 unit PMOS gates on vbp in all.
 *
 * Parameters (defaults give the specification's case; `signoff sim ... --at NAME=VALUE` sets them):
 *   ramp_us       supply ramp time, 0 -> {vdd} (default 10); the record runs 90 us past the ramp
@@ -53,8 +53,8 @@ rsup vsupply vdd 1
 * device under test
 xref vbp vbn vdd 0 jujar_ref
 
-* stand-in for the channel's bias devices on vbp: 9 unit PMOS (OTA tail and second-stage load)
-xldp vbp_load vbp vdd vdd sg13_lv_pmos w=36u l=4u ng=9
+* stand-in for the channel's bias devices on vbp: 13 unit PMOS (OTA tail 5 and second-stage load 8)
+xldp vbp_load vbp vdd vdd sg13_lv_pmos w=52u l=4u ng=13
 vldp vbp_load 0 0
 * stand-in for the channel's bias devices on vbn: 3 unit NMOS (buffer tail)
 xldn vbn_load vbn 0 0 sg13_lv_nmos w=6u l=4u ng=3

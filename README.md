@@ -28,7 +28,7 @@ wire loads, judged on the schematic. Nothing is drawn yet, and the Python model 
 | cell (`cells/`) | what |
 |---|---|
 | `jujar_ref` | self-biased beta multiplier with an rhigh resistor and a DC-sensing start-up; unit current 201 nA at tt |
-| `jujar_ota` | two-stage Miller OTA: PMOS pair (200 um / 2 um) in its own well on the tail, NMOS mirror, NMOS output device, Cc + Rz to the first-stage output, matched rppd gate resistors |
+| `jujar_ota` | two-stage Miller OTA: PMOS pair (200 um / 2 um) in its own well on the tail, NMOS mirror, NMOS output device, Cc + Rz to the first-stage output, matched rppd gate resistors and gate-to-tail capacitors against the input-induced shift |
 | `jujar_buf` | five-transistor NMOS-input unity-gain buffer for the 2 pF sample load |
 | `jujar_pr` | MOS pseudo-resistor: two anti-parallel pairs of diode-connected PMOS in series |
 | `jujar_caps` | Cin (250 pF) and Cf (2.5 pF) of cap_cmim, one side of the channel |

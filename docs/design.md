@@ -62,32 +62,39 @@ that no sizing of a diode-type PR meets band_low at ff_hot with this input devic
 other PR structures are in the failures notes (section "Pseudo-resistor").
 
 ## 2. OTA (`cells/jujar_ota.spice`)
-Two-stage Miller OTA: PMOS pair in its own n-well with the bodies on the tail (`nw`), NMOS mirror
-load, NMOS output device with a PMOS load from `vbp`, Cc (cap_cmim, 3.2 pF) and Rz (rhigh,
-130 kOhm at tt) in series from `out` to the first-stage output, matched rppd gate resistors of
-75 kOhm at the pair (design review DR-3). Tail 3 units (600 nA at tt), load 6 units.
+Two-stage Miller OTA: PMOS pair (200 um / 2 um, 20 fingers) in its own n-well with the bodies on
+the tail (`nw`), NMOS mirror load (7 um / 32 um), NMOS output device (1.6 um / 1 um) with a PMOS
+load from `vbp`, Cc (cap_cmim, 6.15 pF at tt) and Rz (rhigh, 156 kOhm at tt) in series from
+`out` to the first-stage output. Tail 5 units (1.0 uA at tt), output load 8 units. Against the
+input-induced shift (design review DR-3): matched rppd gate resistors of 25.6 kOhm and
+gate-to-tail cap_cmim capacitors of 8.23 pF a side, so that the tail follows the gates at
+1 MHz and above (the error falls as c / 2C, c the tail's capacitance to ground). The device
+comments in the cell give each size's reason and the run behind it.
 
-| figure (signoff sim follower / split) | tt | ss_cold | ff_hot |
+| figure (signoff sim follower / split / emi_input) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| follower PM (deg) | 76.2 | 83.5 | 65.0 |
-| follower UGF (kHz) | 404 | 286 | 606 |
-| first-stage output (V), DR-8 >= 0.22 | 0.302 | 0.352 | 0.265 |
-| OTA supply current (uA) | 1.81 | 1.15 | 3.37 |
-| split of the input disturbance at 10 MHz (%) | 1.13 | 1.12 | 1.11 |
-| split at 100 MHz / 1 GHz (%) | 0.037 / 0.0004 | 0.034 / 0.0004 | 0.039 / 0.0004 |
+| follower PM (deg), row follower_pm >= 55 | 75.5 | 80.7 | 67.9 |
+| follower UGF (kHz) | 439 | 330 | 608 |
+| first-stage output (V), DR-8 >= 0.22 | 0.303 | 0.349 | 0.268 |
+| OTA supply current (uA) | 2.62 | 1.66 | 4.86 |
+| split of the input disturbance at 10 MHz (%) | 0.048 | 0.035 | 0.068 |
+| input-induced shift at 1 MHz, 50 mV (uV), row 1000 | 111.5 | 93.6 | 132.9 |
 
-Scratch runs of the same fixture (not kept in the project): gate load on `vbp` 0.81 pF at tt;
-systematic offset under 0.35 mV; follower output noise 1 Hz to 1 kHz 5.6 uVrms tt, 5.8 ss_cold,
-5.5 ff_hot. The architecture's line "pair flicker + thermal <= 5 uVrms" is not met by the OTA as a
-whole (pair, mirror and gate resistors together); the channel's noise row is met at tt (6.6 uVrms).
+The first sizing (tail 3 units, 75 kOhm gate resistors, no gate-to-tail capacitors) read
+follower PM 76.2 / 83.5 / 65.0 deg and shifts at 1 MHz of 906 / 1209 / 760 uV (tt / ss_cold /
+ff_hot), missing shift_input_1meg at ss_cold; the failures notes give the path between the
+two. With the new sizing the channel at tt reads gain 39.49 dB, f_L 0.97 Hz, f_H 3748 Hz
+(`signoff sim ac`), noise 6.35 uVrms (`noise`), supply current 3.38 uA (`idd`), loop PM 91.5 deg
+(`loop`; 91.2 at ff_hot); the CI run's figures are in the README.
 
 ## 3. Channel at tt
-`signoff sim ac / noise / idd / loop / channel --corner tt`: gain 39.52 dB at 100 Hz, f_L 0.91 Hz,
-f_H 4.58 kHz, noise 6.57 uVrms, supply current 2.58 uA, loop PM 90.8 deg, transient gain at 40 Hz
-through the electrode model 39.56 dB. The output sits 50 mV above the mid-rail reference, the
+With the first OTA sizing, `signoff sim ac / noise / idd / loop / channel --corner tt`: gain
+39.52 dB at 100 Hz, f_L 0.91 Hz, f_H 4.58 kHz, noise 6.57 uVrms, supply current 2.58 uA, loop PM
+90.8 deg, transient gain at 40 Hz through the electrode model 39.56 dB. With the present OTA see
+section 2 and the README's table (CI run). The output sits 50 mV above the mid-rail reference, the
 difference of the two PR drops at their leakage currents.
 
-At ff_hot (`signoff sim ... --corner ff_hot`): gain 39.33 dB, f_L 20.6 Hz (band_low missed),
+At ff_hot with the first OTA sizing (`signoff sim ... --corner ff_hot`): gain 39.33 dB, f_L 20.6 Hz (band_low missed),
 f_H 8.48 kHz, noise 10.5 uVrms (missed), supply current 4.73 uA, loop PM 90.6 deg, transient
 gain at 40 Hz 32.5 dB (function missed: the 40 Hz signal sits one octave above f_L).
 

@@ -136,12 +136,29 @@ showed it.
   record and made the 1 GHz runs long (design review DR-10): windows are now 10 / 20 / 50 / 200
   cycles at 1 MHz / 10 MHz / 100 MHz / 1 GHz.
 
-## EMI input case misses at ss_cold (open)
-- **What failed:** `emi_input` at ss_cold: 1209 uV at 1 MHz (row 1000 uV); 906 uV at tt and 760 uV
-  at ff_hot, above the architecture's 300 uV target.
-- **Cause:** under study; 1 MHz lies above the follower's unity-gain frequency (286 kHz at
-  ss_cold), where the pair sees most of the 50 mV.
-- **Fix:** open, see `signoff/pending`.
+## EMI input case missed at ss_cold: 1209 uV at 1 MHz (design review DR-3)
+- **What failed:** `emi_input` at 1 MHz: 1209 uV at ss_cold (row 1000 uV), 906 uV at tt, 760 uV
+  at ff_hot, with the first OTA (tail 3 units, 75 kOhm gate resistors).
+- **Cause:** the pair rectifies a disturbance as |v_gs1|^2 - |v_gs2|^2, which differ when the tail
+  does not sit at the common mode of the two gates; the tail's capacitance to ground (well
+  junction, the pair's and the tail device's junctions) draws a current the pair must supply, and
+  at 1 MHz, above the follower's unity-gain frequency, the output lags, so the common mode
+  carries a part in quadrature with the difference. The gate resistors' split fix (a pole at a
+  few MHz) did nothing at 1 MHz.
+- **Fix:** gate-to-tail cap_cmim of 8.23 pF a side, gate resistors of 25.6 kOhm, tail 5 units,
+  Cc 6.15 pF, Rz 156 kOhm: 93.6 / 111.5 / 132.9 uV at ss_cold / tt / ff_hot (`emi_input`),
+  follower PM 80.7 / 75.5 / 67.9 deg. On the way (scratch follower transients at 1 MHz unless
+  named): 4 pF capacitors and 7 kOhm resistors read 332 uV at ss_cold (`emi_input`) and left the
+  channel's op at tt unconverged in `loop` (538 mV off); 52 / 64 / 74 um capacitors 281 / 153 /
+  94 uV at ss_cold; 7 kOhm resistors with the kept capacitors 179 uV; half the Rz cost PM
+  (63 / 56 / 46 deg); a 3-unit tail read 75 uV but the follower's UGF fell to 163 kHz at ss_cold
+  (band_high); 6-unit tails left the channel's op at tt unconverged in `ac` or `loop`. Unequal
+  capacitors or a filter on `inp` alone were not tried further: they would double the shift for
+  a disturbance arriving on the other lead.
+- **Also met:** with shifts below 1 uV signoff took the figures for ones lacking a unit prefix and
+  left them unmeasured; the EMI benches list their shifts as `as_printed`. And the EMI decks'
+  record length (8.5 tau from the deck's own estimate) left the windows too early for some
+  sizings once jujar/emi.py measured tau again; the decks now run 12 tau.
 
 ## Pseudo-resistor: diode chain rectifies 12 to 20 mV (open)
 - **What failed:** `pr` with 50 mV peak at 1 MHz across the PR at the node's current: the drop

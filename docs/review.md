@@ -9,7 +9,7 @@ is `signoff run signoff/jujar.toml` as `make test` runs it.
 |---|---|---|
 | DR-1 summing-node current, shot noise, PR at that current | bench `pr` (inode_pa, ishot, isum_pa, vdrop_mv, rinc_gohm, f_low_hz) at every corner in CI; analysis in the design notes, section 1 | Node current +1.0 / +3.2 / -68 pA (tt / ss_cold / ff_hot). band_low missed at ff_hot (20.6 Hz), noise missed at ff_hot (10.5 uVrms); the analysis shows a diode-type PR cannot meet band_low at ff_hot with this input pair. Open, listed in signoff/pending. |
 | DR-2 follower fixture carries the n-well | `benches/fixtures/ota_follower.spice` holds `jujar_ref`, `jujar_ota` and `jujar_nwell` (same cell and size as the channel); used by `follower`, `split`, `pr` and the three EMI benches | Done: every follower figure is taken with the well junction on the tail. |
-| DR-3 split of the input disturbance at the tail | bench `split` (split_10meg_pct ... and an estimate of the shift) at every corner in CI | 8 to 10 % before the fix; with matched 75 kOhm rppd gate resistors 1.1 % at 10 MHz, 0.04 % at 100 MHz at every corner. |
+| DR-3 split of the input disturbance at the tail | benches `split` (split_10meg_pct ... and an estimate of the shift) and `emi_input` at every corner in CI | 8 to 10 % before the fix; with matched 75 kOhm rppd gate resistors 1.1 % at 10 MHz; with gate-to-tail capacitors of 8.23 pF and 25.6 kOhm gate resistors 0.048 / 0.035 / 0.068 % at 10 MHz (tt / ss_cold / ff_hot), and the 1 MHz input-induced shift 111.5 / 93.6 / 132.9 uV (`emi_input`). |
 | DR-4 liveness; dead reference in `startup` | every bench from the op prints its liveness figure (refsense current in its corner's window; follower output within 20 mV of 0.5 V; channel output within 100 mV of the reference) and stops as dead without it; `startup` fails unless the record ends inside the window and within 2 % of the live op; planted fault `ref_no_startup` | See case 1 below. Channel benches at ss_cold stop as not live: the channel's DC state there has the output 248 mV above the reference, and ngspice's op does not reach it (failures notes). |
 | DR-5 reference loop time constant at ss_cold | bench `startup` at every corner (settle_us, both power-up cases); tau_slow in every EMI run | settle_us 11.55 / 14.42 / 11.12 us (tt / ss_cold / ff_hot), row 50 us; tau_slow 0.87 / 1.33 / 0.72 us, inside every EMI record (design notes, sections 4 and 6). |
 | DR-6 numerical floor of the shifts | the EMI decks run the undisturbed case at zero amplitude on the same tstep, tmax and options; means are time integrals between interpolated cycle edges (`jujar/measure.py`, tested on uneven grids); signed shifts printed; resolution run by hand at tt (`signoff sim emi_supply --corner tt --samples 0 --at emi_fine=1`, tmax halved, reltol 1e-5) | Supply case: every shift moved under 2 uV or 5 %. Input case: 100 MHz moved 2.4 uV (-12.9 -> -10.5 uV), over the allowance: a numerical floor of 2 to 4 uV at that frequency, far below the 1000 uV row. Make target `make emi-resolution` (outside CI) runs both cases at tt and compares them (`jujar/resolution.py`). |
