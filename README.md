@@ -37,7 +37,40 @@ wire loads, judged on the schematic. Nothing is drawn yet, and the Python model 
 
 ## Results
 
-RESULTS-TABLE
+Every locked row of the specification at each corner, from the CI run of 2026-12-24 (`.ci/run`
+on a clean clone, SIGNOFF OPEN; `make test` 375 s wall). All figures are from the schematic
+(transistors with estimated wire loads); nothing is extracted yet, and the model is not built.
+"not measured" means the bench ran and stopped; the reason and the best figure of each open row
+stand in `signoff/pending`.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| gain (dB, 100 Hz) | 39 to 41 | 39.49 | not measured (a) | 39.33 | open: ss_cold |
+| band_low (Hz) | at most 2 | 0.97 | not measured (a) | 19.9 | open: missed at ff_hot (b) |
+| band_high (Hz) | at least 2000 | 3748 | not measured (a) | 6909 | open: ss_cold |
+| noise (uVrms, 1 Hz to 1 kHz, input) | at most 8 | 6.35 | not measured (a) | 10.4 | open: missed at ff_hot (c) |
+| supply_current (uA) | at most 5, tt only | 3.38 | | | met |
+| shift_supply_1meg / 10meg / 100meg / 1g (uV) | at most 1000 each | 3.57 / 0.90 / 0.56 / 0.47 | 2.23 / 1.91 / 1.02 / 0.90 | 3.96 / 0.32 / 0.26 / 0.24 | met |
+| shift_supply_mismatch (uV, 8 samples at tt) | at most 1000 | 2.92 to 3.78 | | | met |
+| shift_input_1meg / 10meg / 100meg / 1g (uV) | at most 1000 each | 111.5 / 14.9 / 1.12 / 0.78 | 93.6 / 15.4 / 1.23 / 0.96 | 132.9 / 14.1 / 0.32 / 2.38 | met |
+| shift_input_mismatch (uV, 8 samples at tt) | at most 1000 | 108.3 to 114.8 | | | met |
+| follower_pm (deg) | at least 55 | 75.5 | 80.7 | 67.9 | met |
+| loop_pm (deg) | at least 55 | 91.5 | not measured (a) | 91.2 | open: ss_cold |
+| buffer_pm (deg) | at least 55 | 81.2 | 83.1 | 79.0 | met |
+| startup (us) | 0 to 50 | 10.9 | 17.8 | 11.4 | met |
+| function_tt (dB, 40 Hz through the electrodes) | 39 to 41 | 39.54 | | | met |
+| function (dB) | 39 to 41 | 39.54 | not measured (a) | 38.27 | open: missed at ff_hot (b) |
+| model_agreement (%) | at most 25 | | | | open: model not built |
+| psrr_large_signal (dB), stretch | at least 40 | 28.2 | 28.5 | 28.0 | missed, gates nothing |
+| shift_supply_100mv (uV), stretch | at most 1000, tt | 14.3 | | | met |
+| pr_rectified (uV), the project's own row | at most 700 | 17303 | 20704 | 11212 | open: missed (d) |
+
+(a) At ss_cold the channel's only DC state has the output 248 mV above the mid-rail reference,
+outside the benches' 100 mV liveness window, and ngspice's op does not reach it (design notes,
+section 3). (b) The pseudo-resistor's incremental resistance at the -55 pA summing-node current
+of ff_hot. (c) Shot noise of the input pair's gate current at the summing nodes. (d) Each diode
+of the pseudo-resistor rectifies a disturbance across it. (b), (c) and (d) are the summing-node
+budget of the design notes, section 1.
 
 ## Commands
 

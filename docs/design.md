@@ -29,7 +29,9 @@ with L until the overlap parts, which grow with W, take over at ff_hot. W = 200 
 for the area.
 
 ### The chosen pair in the OTA, at the channel's operating point
-`signoff sim pr --corner C` (benches/pr.sp, part 1: the OTA as a follower at {vdd}/2):
+`signoff sim pr --corner C` (benches/pr.sp, part 1: the OTA as a follower at {vdd}/2), with the first
+OTA sizing (section 2); with the present OTA the CI run reads +3.71 / +3.89 / -54.7 pA into `inp`,
+sums of magnitudes 55 / 21 / 301 pA, and drops of 142 / 281 / -101 mV:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -114,7 +116,7 @@ a PMOS mirror of half-unit devices, so that a unit PMOS (4 um / 4 um) on `vbp` o
 a weak PMOS stack pulls node `su` up, a copy of the NMOS diode pulls it down once the loop
 carries current, and an NMOS injector from `vbp` into `vbn` conducts only while `su` is high.
 
-| figure (signoff sim startup) | tt | ss_cold | ff_hot |
+| figure (signoff sim startup, 9 unit gates of load on vbp: the first OTA) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | unit current I_u at the op (iref_op_na) | 201.4 nA | 127.9 nA | 373.9 nA |
 | settle within 2 %, 10 us supply ramp from 0 (settle_ramp_us) | 11.55 us | 14.42 us | 11.12 us |
@@ -125,8 +127,9 @@ The live window that every bench checks (fixture `benches/fixtures/refsense.spic
 I_u over the rhigh corner, the supply and the temperature, within 1.1 % of 105 op runs, widened
 by 0.70 to 1.30 for mismatch (20 fixed-seed samples at tt: 4.9 % one sigma). The reference
 loop's slow time constant (design review DR-5) reads about 0.97 us at ss_cold in the scratch
-runs of the start-up study (not kept), and 0.87 / 1.33 / 0.72 us as the follower's tau_slow in
-the EMI benches (section 6), well inside the EMI records. Scratch runs of the same bench with
+runs of the start-up study (not kept), and 1.12 / 1.62 / 0.92 us as the follower's tau_slow in
+the EMI benches of the CI run (section 6), inside the EMI records. With the present OTA the
+stand-in load on `vbp` is 13 unit gates; CI reads settle_us 10.9 / 17.8 / 11.4 us. Scratch runs of the same bench with
 ramps of 1 us and 10 ms: with a 10 ms ramp the settle time (about 9.3 ms) is set by the ramp
 itself. The planted fault `ref_no_startup` (injector gate on its own source) is caught by the
 dead-state case at ss_cold only: at tt and ff_hot leakage lifts the loop within the record
@@ -141,3 +144,20 @@ unit NMOS on `vbn`; the output is the dominant pole.
 | phase margin, 2 pF (row buffer_pm >= 55 deg) | 81.2 deg | 83.1 deg | 79.0 deg |
 | offset at {vdd}/2 | 2.95 mV | 0.43 mV | 5.35 mV |
 | supply current | 0.52 uA | 0.34 uA | 0.93 uA |
+
+## 6. EMI benches (design review DR-3, DR-6, DR-7, DR-10)
+The OTA follower at 0.5 V with 1 pF (`benches/fixtures/ota_follower.spice`, with the reference and
+the n-well junction), 50 mV peak through 50 ohm on the supply or on the non-inverting input, at
+1 MHz, 10 MHz, 100 MHz and 1 GHz; the shift is the mean of the output over whole cycles against a
+zero-amplitude run on the same grid (`jujar/measure.py`, `jujar/emi.py`). CI run, schematic:
+
+| figure (uV) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| supply, 1 MHz / 10 MHz / 100 MHz / 1 GHz | 3.57 / 0.90 / 0.56 / 0.47 | 2.23 / 1.91 / 1.02 / 0.90 | 3.96 / 0.32 / 0.26 / 0.24 |
+| input, 1 MHz / 10 MHz / 100 MHz / 1 GHz | 111.5 / 14.9 / 1.12 / 0.78 | 93.6 / 15.4 / 1.23 / 0.96 | 132.9 / 14.1 / 0.32 / 2.38 |
+| supply, 100 mV peak, largest of the four | 14.3 | | |
+
+Eight fixed-seed mismatch samples at tt: supply 2.92 to 3.78 uV, input 108.3 to 114.8 uV. The
+large-signal PSRR from the first harmonic is 28.0 to 28.5 dB (stretch row, 40 dB: missed). The
+resolution check (`make emi-resolution`, outside CI, run with the first OTA) put the numerical
+floor at 2 to 4 uV, so the sub-microvolt figures say only "below the floor".
