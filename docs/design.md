@@ -159,5 +159,7 @@ zero-amplitude run on the same grid (`jujar/measure.py`, `jujar/emi.py`). CI run
 
 Eight fixed-seed mismatch samples at tt: supply 2.92 to 3.78 uV, input 108.3 to 114.8 uV. The
 large-signal PSRR from the first harmonic is 28.0 to 28.5 dB (stretch row, 40 dB: missed). The
-resolution check (`make emi-resolution`, outside CI, run with the first OTA) put the numerical
-floor at 2 to 4 uV, so the sub-microvolt figures say only "below the floor".
+resolution check (`make emi-resolution`, outside CI, tmax halved and reltol 1e-5 at tt) moved
+the supply shifts by at most 0.19 uV and the input shifts by 3.41 uV at 1 MHz (3 %), 0.71, 1.13
+and 0.33 uV at the others: every one within 5 % or 2 uV; figures below about 1 uV say only that
+the shift is that small.

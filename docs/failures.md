@@ -82,6 +82,10 @@ showed it.
   same circuit differ by 4 mV.
 - **Fix:** the channel benches' liveness window is 100 mV (a dead OTA or bias leaves the output
   near a rail); the offset is printed as `vout_offset_mv`.
+- **Now:** with the present OTA the offset reads 74.2 mV at tt and 24.5 mV at ff_hot (CI, `ac`;
+  the non-inverting summing node's current at tt rose from +1.0 to +3.7 pA in `pr`), so the
+  window leaves 26 mV at tt; at ss_cold the true state is 248 mV off (above). The offset is the
+  same weak point as the pseudo-resistor's: open.
 
 ## Follower phase margin 37 deg tt, 46 deg ss_cold, 22 deg ff_hot (first OTA sizing)
 - **Cause:** the NMOS output device (4 um / 12 um x 8, 0.31 pF of gate on the first-stage output)

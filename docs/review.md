@@ -12,7 +12,7 @@ is `signoff run signoff/jujar.toml` as `make test` runs it.
 | DR-3 split of the input disturbance at the tail | benches `split` (split_10meg_pct ... and an estimate of the shift) and `emi_input` at every corner in CI | 8 to 10 % before the fix; with matched 75 kOhm rppd gate resistors 1.1 % at 10 MHz; with gate-to-tail capacitors of 8.23 pF and 25.6 kOhm gate resistors 0.048 / 0.035 / 0.068 % at 10 MHz (tt / ss_cold / ff_hot), and the 1 MHz input-induced shift 111.5 / 93.6 / 132.9 uV (`emi_input`). |
 | DR-4 liveness; dead reference in `startup` | every bench from the op prints its liveness figure (refsense current in its corner's window; follower output within 20 mV of 0.5 V; channel output within 100 mV of the reference) and stops as dead without it; `startup` fails unless the record ends inside the window and within 2 % of the live op; planted fault `ref_no_startup` | See case 1 below. Channel benches at ss_cold stop as not live: the channel's DC state there has the output 248 mV above the reference, and ngspice's op does not reach it (failures notes). |
 | DR-5 reference loop time constant at ss_cold | bench `startup` at every corner (settle_us, both power-up cases); tau_slow in every EMI run | settle_us 11.55 / 14.42 / 11.12 us (tt / ss_cold / ff_hot), row 50 us; tau_slow 0.87 / 1.33 / 0.72 us, inside every EMI record (design notes, sections 4 and 6). |
-| DR-6 numerical floor of the shifts | the EMI decks run the undisturbed case at zero amplitude on the same tstep, tmax and options; means are time integrals between interpolated cycle edges (`jujar/measure.py`, tested on uneven grids); signed shifts printed; resolution run by hand at tt (`signoff sim emi_supply --corner tt --samples 0 --at emi_fine=1`, tmax halved, reltol 1e-5) | Supply case: every shift moved under 2 uV or 5 %. Input case: 100 MHz moved 2.4 uV (-12.9 -> -10.5 uV), over the allowance: a numerical floor of 2 to 4 uV at that frequency, far below the 1000 uV row. Make target `make emi-resolution` (outside CI) runs both cases at tt and compares them (`jujar/resolution.py`). |
+| DR-6 numerical floor of the shifts | the EMI decks run the undisturbed case at zero amplitude on the same tstep, tmax and options; means are time integrals between interpolated cycle edges (`jujar/measure.py`, tested on uneven grids); signed shifts printed; resolution run by hand at tt (`signoff sim emi_supply --corner tt --samples 0 --at emi_fine=1`, tmax halved, reltol 1e-5) | With the present OTA (`make emi-resolution`, 7.8 min): every signed shift moved within its allowance; supply case by at most 0.19 uV, input case 3.41 uV at 1 MHz (-111.5 -> -114.9, allowance 5.57 uV), 1.13 uV at 100 MHz, 0.71 uV at 10 MHz, 0.33 uV at 1 GHz. With the first OTA the input case at 100 MHz had moved 2.4 uV, over its allowance. |
 | DR-7 settling before the window | the EMI decks measure tau_slow from a 10 mV supply step (200 ns edges), start the windows at least 7 tau_slow after the sine, and judge drift between two windows tau_slow apart (`jujar/emi.py`, tests in `tests/test_emi.py`) | tau_slow 1.12 / 1.62 / 0.92 us (CI); drift at most 0.16 uV in every run, samples included. |
 | DR-8 first-stage output at ff_hot | bench `follower` prints vo1_v at every corner | 0.303 / 0.349 / 0.268 V (CI), above 0.22 V. |
 | DR-9 loop-break point | `jujar_channel_open` in `cells/jujar_channel.spice`; bench `loop` (double injection between `vo_ota` and `vo_fb`) | Loop PM 91.5 deg at tt, 91.2 deg at ff_hot (CI); not measured at ss_cold (as DR-4). |
