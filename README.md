@@ -27,7 +27,7 @@ wire loads, judged on the schematic. Nothing is drawn yet, and the Python model 
 
 | cell (`cells/`) | what |
 |---|---|
-| `jujar_ref` | self-biased beta multiplier with an rhigh resistor and a DC-sensing start-up; unit current 201 nA at tt |
+| `jujar_ref` | self-biased beta multiplier with an rhigh resistor and a DC-sensing start-up; unit current 201 nA at tt (schematic, `startup` bench in the CI run below) |
 | `jujar_ota` | two-stage Miller OTA: PMOS pair (200 um / 2 um) in its own well on the tail, NMOS mirror, NMOS output device, Cc + Rz to the first-stage output, matched rppd gate resistors and gate-to-tail capacitors against the input-induced shift |
 | `jujar_buf` | five-transistor NMOS-input unity-gain buffer for the 2 pF sample load |
 | `jujar_pr` | MOS pseudo-resistor: two anti-parallel pairs of diode-connected PMOS in series |
@@ -70,7 +70,9 @@ outside the benches' 100 mV liveness window, and ngspice's op does not reach it 
 section 3). (b) The pseudo-resistor's incremental resistance at the -55 pA summing-node current
 of ff_hot. (c) Shot noise of the input pair's gate current at the summing nodes. (d) Each diode
 of the pseudo-resistor rectifies a disturbance across it. (b), (c) and (d) are the summing-node
-budget of the design notes, section 1.
+budget of the design notes, section 1. Shifts below about 2 uV lie inside the movement that
+the resolution check (`make emi-resolution`, tmax halved and reltol 1e-5 at tt) allows: they
+say only that the shift is that small.
 
 ## Commands
 
