@@ -1,7 +1,4 @@
-JUJAR channel: gain at 100 Hz and -3 dB band (.ac on jujar_channel through the electrode model)
-* Figures: gain_db, f_low_hz, f_high_hz (jujar/post.py ac, from ac.txt); liveness iref_na and
-* vout_dc_v first: when the reference is outside its window or the output is not at the mid-rail
-* reference, no ac.txt is written and the run fails.
+JUJAR channel gain and band
 .include ../cells/jujar_ref.spice
 .include ../cells/jujar_ota.spice
 .include ../cells/jujar_buf.spice
@@ -14,14 +11,12 @@ JUJAR channel: gain at 100 Hz and -3 dB band (.ac on jujar_channel through the e
 .include fixtures/refsense.spice
 
 xdut elp eln vref out vdd 0 jujar_channel
-* bench tap on the channel's internal bias node vbp (its name after ngspice flattens the
-* hierarchy), so the refsense fixture senses the reference from outside the IP; 0 V, no current
+* tap on the channel's vbp for the reference sense
 vtap_vbp vbp xdut.xch.vbp dc 0
-* differential signal: +-0.5 at the two leads' EMFs, referred to the body
+* differential signal at the lead EMFs
 vsp sp body dc 0 ac 0.5
 vsn sn body dc 0 ac 0.5 180
-* the reference's live window at this corner and temperature (refsense_lo, refsense_hi of
-* fixtures/refsense.spice), copied to nodes the control block reads
+* reference window at this corner
 vwmin wmin refsense_lo dc 0
 vwmax wmax refsense_hi dc 0
 
@@ -30,13 +25,17 @@ op
 let iref_na = i(vrefsense) * 1e9
 let vout_dc_v = v(out)
 let vref_dc_v = v(vref)
+let vinp_dc_v = v(xdut.xch.inp)
+let vinm_dc_v = v(xdut.xch.inm)
+let vout_offset_mv = abs(vout_dc_v - vref_dc_v) * 1e3
+let vsum_split_mv = abs(vinp_dc_v - vinm_dc_v) * 1e3
 echo "iref_na = $&iref_na"
 echo "vout_dc_v = $&vout_dc_v"
-* the summing nodes' DC levels, for the record
-let vinp_v = v(xdut.xch.inp)
-let vinm_v = v(xdut.xch.inm)
-echo "vinp_dc_v = $&vinp_v"
-echo "vinm_dc_v = $&vinm_v"
+echo "vinp_dc_v = $&vinp_dc_v"
+echo "vinm_dc_v = $&vinm_dc_v"
+echo "vout_offset_mv = $&vout_offset_mv"
+echo "vsum_split_mv = $&vsum_split_mv"
+* liveness; ngspice's short transient fallback leaves the TOhm nodes apart
 if iref_na < v(wmin)
   echo "dead: the reference current is below its window"
   quit 1
@@ -45,13 +44,12 @@ if iref_na > v(wmax)
   echo "out of window: the reference current is above its window"
   quit 1
 end
-* live: the output within 100 mV of the mid-rail reference. Its DC offset is the difference of
-* the two pseudo-resistors' drops at their leakage currents (tens of mV, see the design notes) plus
-* the OTA's and the buffer's offsets; a dead OTA or bias leaves the output near a rail.
-let offset_mv = abs(vout_dc_v - vref_dc_v) * 1e3
-echo "vout_offset_mv = $&offset_mv"
-if offset_mv > 100
-  echo "not live: the output is more than 100 mV from the mid-rail reference"
+if vout_offset_mv > 50
+  echo "not live: the output is more than 50 mV from the mid-rail reference"
+  quit 1
+end
+if vsum_split_mv > 10
+  echo "not live: the summing nodes are more than 10 mV apart"
   quit 1
 end
 ac dec 20 1m 1meg

@@ -1,8 +1,4 @@
-JUJAR channel: loop gain of the OTA in the capacitive feedback loop (jujar_channel_open)
-* The loop is broken between the OTA's output vo_ota and the feedback node vo_fb (design review
-* DR-9), on the same netlist as the closed channel. Two injections (Middlebrook's double
-* injection): a series voltage, then a current into vo_fb. Figures pm_deg, ugf_hz from
-* jujar/post.py loop; liveness first, as in the ac bench.
+JUJAR channel loop gain
 .include ../cells/jujar_ref.spice
 .include ../cells/jujar_ota.spice
 .include ../cells/jujar_buf.spice
@@ -15,18 +11,16 @@ JUJAR channel: loop gain of the OTA in the capacitive feedback loop (jujar_chann
 .include fixtures/refsense.spice
 
 
-xdut elp eln vref out vo_ota vo_fb vdd 0 jujar_channel_open
-* bench tap on the channel's internal bias node vbp (its name after ngspice flattens the
-* hierarchy), so the refsense fixture senses the reference from outside the IP; 0 V, no current
+xdut elp eln vref out fb vdd 0 jujar_channel_open
+* tap on the channel's vbp for the reference sense
 vtap_vbp vbp xdut.vbp dc 0
-* the break: 0 V at DC, the voltage injection (+ on the forward side vo_fb)
-vprobe vo_fb vo_ota dc 0 ac 1
-* the current injection into vo_fb, off in the first run
-iprobe 0 vo_fb dc 0 ac 0
+* loop break: voltage injection, + on fb
+vprobe fb out dc 0 ac 1
+* current injection into fb
+iprobe 0 fb dc 0 ac 0
 vsp sp body dc 0
 vsn sn body dc 0
-* the reference's live window at this corner and temperature (refsense_lo, refsense_hi of
-* fixtures/refsense.spice), copied to nodes the control block reads
+* reference window at this corner
 vwmin wmin refsense_lo dc 0
 vwmax wmax refsense_hi dc 0
 
@@ -35,13 +29,17 @@ op
 let iref_na = i(vrefsense) * 1e9
 let vout_dc_v = v(out)
 let vref_dc_v = v(vref)
+let vinp_dc_v = v(xdut.inp)
+let vinm_dc_v = v(xdut.inm)
+let vout_offset_mv = abs(vout_dc_v - vref_dc_v) * 1e3
+let vsum_split_mv = abs(vinp_dc_v - vinm_dc_v) * 1e3
 echo "iref_na = $&iref_na"
 echo "vout_dc_v = $&vout_dc_v"
-* the summing nodes' DC levels, for the record
-let vinp_v = v(xdut.inp)
-let vinm_v = v(xdut.inm)
-echo "vinp_dc_v = $&vinp_v"
-echo "vinm_dc_v = $&vinm_v"
+echo "vinp_dc_v = $&vinp_dc_v"
+echo "vinm_dc_v = $&vinm_dc_v"
+echo "vout_offset_mv = $&vout_offset_mv"
+echo "vsum_split_mv = $&vsum_split_mv"
+* liveness; ngspice's short transient fallback leaves the TOhm nodes apart
 if iref_na < v(wmin)
   echo "dead: the reference current is below its window"
   quit 1
@@ -50,18 +48,17 @@ if iref_na > v(wmax)
   echo "out of window: the reference current is above its window"
   quit 1
 end
-* live: the output within 100 mV of the mid-rail reference. Its DC offset is the difference of
-* the two pseudo-resistors' drops at their leakage currents (tens of mV, see the design notes) plus
-* the OTA's and the buffer's offsets; a dead OTA or bias leaves the output near a rail.
-let offset_mv = abs(vout_dc_v - vref_dc_v) * 1e3
-echo "vout_offset_mv = $&offset_mv"
-if offset_mv > 100
-  echo "not live: the output is more than 100 mV from the mid-rail reference"
+if vout_offset_mv > 50
+  echo "not live: the output is more than 50 mV from the mid-rail reference"
+  quit 1
+end
+if vsum_split_mv > 10
+  echo "not live: the summing nodes are more than 10 mV apart"
   quit 1
 end
 ac dec 20 1 100meg
-let vr = v(vo_ota)
-let vf = v(vo_fb)
+let vr = v(out)
+let vf = v(fb)
 let vrr = real(vr)
 let vri = imag(vr)
 let vfr = real(vf)
@@ -71,7 +68,7 @@ wrdata loop_v.txt vrr vri vfr vfi
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 20 1 100meg
-* current from the returned side (vo_ota) into the joined node; i(vprobe) flows from vo_fb to vo_ota
+* current from out into the joined node
 let ir = -i(vprobe)
 let if = ir + 1
 let irr = real(ir)

@@ -54,10 +54,10 @@ rsup vsupply vdd 1
 xref vbp vbn vdd 0 jujar_ref
 
 * stand-in for the channel's bias devices on vbp: 13 unit PMOS (OTA tail 5 and second-stage load 8)
-xldp vbp_load vbp vdd vdd sg13_lv_pmos w=52u l=4u ng=13
+xldp vbp_load vbp vdd vdd sg13_lv_pmos w=76u l=4u ng=19
 vldp vbp_load 0 0
 * stand-in for the channel's bias devices on vbn: 3 unit NMOS (buffer tail)
-xldn vbn_load vbn 0 0 sg13_lv_nmos w=6u l=4u ng=3
+xldn vbn_load vbn 0 0 sg13_lv_nmos w=14u l=4u ng=7
 vldn vdd vbn_load 0
 
 * the dead state of the beta multiplier: no current, so vbp sits at the supply and vbn at ground
