@@ -94,8 +94,9 @@ last line of SIGNOFF OPEN means that everything that failed stands in `signoff/p
 list of unmet figures and parts not built, which CI prints; CI fails on SIGNOFF FAIL or ERROR.
 
 ## Documents
-- `docs/design.md`: how the blocks were sized, with the runs behind each number (the summing-node
+- `doc/design.md`: how the blocks were sized, with the runs behind each number (the summing-node
   budget first).
-- `docs/review.md`: the review table, one line per finding of the design review and of the second
-  review of the plan.
-- `docs/failures.md`: each design failure met, its cause and its fix.
+- `doc/design_review.rst`: the review table, one row per finding of the design review of the plan
+  (DR-1 to DR-15, R-1 to R-4) and of the second review of the plan, with its severity, its fix,
+  the test or run that covers it and the result now.
+- `doc/failures.md`: each design failure met, its cause and its fix.
