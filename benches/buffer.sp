@@ -1,32 +1,26 @@
-jujar_buf: unity-gain follower with the 2 pF sample load, loop gain and phase margin
-* The buffer's feedback is inside the cell, so the loop gain comes from the closed-loop
-* response of the unity follower: H = v(out)/v(in), L = H / (1 - H), from .ac at the op.
-* Liveness first (design review DR-4): the op must converge, the output must sit within 20 mV of
-* the input's DC, and the reference current sensed on vbp must lie in the refsense fixture's
-* window at the run's temperature; pm_deg and ugf_hz print as failing values (-999) otherwise.
+JUJAR buffer loop gain
 .include ../cells/jujar_ref.spice
 .include ../cells/jujar_buf.spice
 
-* supply {vdd} behind 1 ohm
+* supply, 1 ohm
 vsup vsup_src 0 dc {vdd}
 rsup vsup_src vdd 1
-* ammeter for the buffer's own supply current
+* buffer supply ammeter
 vibuf vdd vdd_buf dc 0
 
-* bias: the channel's reference; refsense copies I_u from vbp into its ammeter
+* bias reference and its sense
 xref vbp vbn vdd 0 jujar_ref
 .include fixtures/refsense.spice
-* the live window at this corner and temperature: nodes refsense_lo and refsense_hi of refsense
 
-* input: mid-rail through 50 ohm, ac 1 for the closed-loop response
+* input, mid-rail, 50 ohm
 vin vin_src 0 dc {vdd/2} ac 1
 rin vin_src in 50
 xdut in out vbn vdd_buf 0 jujar_buf
-* sample load: 2 pF cap_cmim (36.5 um x 36.5 um at 1.5 fF/um2)
+* sample load, 2 pF at 1.5 fF/um2
 xcload out 0 cap_cmim w=36.5u l=36.5u
 
 .control
-* sentinels: every figure fails unless the analyses below ran and the circuit is live
+* failing sentinels
 let vout_v = -999
 let voff_mv = -999
 let iref_na = -999
@@ -37,7 +31,7 @@ let live = 0
 let ilo = -999
 let ihi = -999
 op
-* a failed op leaves no vectors: the lets below then fail and the sentinels stand
+* a failed op leaves no vectors
 let vout_v = v(out)
 let voff_mv = 1000*(v(out) - v(in))
 let iref_na = 1e9*i(vrefsense)
@@ -60,10 +54,11 @@ echo "ibuf_ua = $&ibuf_ua"
 echo "live = $&live"
 ac dec 100 10 1g
 let h = v(out)/v(in)
+* loop gain from the closed-loop response
 let lg = h/(1 - h)
 let lgdb = db(lg)
 let lgph = 180 + 180/pi*cph(lg)
-* a failed meas keeps its old value: start from values that fail
+* a failed meas keeps its old value
 let f0 = -1
 let p0 = -999
 meas ac f0 when lgdb=0 fall=1

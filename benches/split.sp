@@ -1,36 +1,14 @@
-jujar_ota: split of an input disturbance across the input pair (design review DR-3)
-* The follower fixture, closed (out tied to fb), with ac 1 on the input EMF (in series with the
-* 0.5 V source, behind 50 ohm). Above the loop band the follower no longer holds fb at inp: the
-* disturbance divides between the two gate-to-tail capacitances (about 0.9 pF a side) and the
-* tail-to-ground capacitance (well junction, tail device).
-*
-* The figure: a = (|v(g1) - v(nw)|^2 - |v(g2) - v(nw)|^2) / |e|^2, with g1, g2 the gates of the
-* pair (inside the OTA) and e the EMF (1 V ac). Why this one: the pair's second-order term turns
-* a gate-source phasor V into a DC drain current (1/4) I'' |V|^2 per device, so the DC
-* difference current that the mirror passes on, and thus the rectified input offset, goes as
-* |V_gs1|^2 - |V_gs2|^2. With a tail capacitance c to ground and gate-to-tail C a side, a is
-* c/(2C + c) times the gate swing squared: a counts both the split's asymmetry and any cut of
-* the gate swing. In weak inversion the offset is (E^2/(4 n U_T)) a: with E = 50 mV peak and
-* n U_T about 34 mV, about 18.5 mV times a (design review DR-3). shift_est_uv prints that estimate;
-* the transient benches (emi_input) measure the shift itself. One transient of this fixture at
-* tt, 10 MHz, 50 mV peak (tmax 1 ns, reltol 1e-4, mean over 10-15 us and 15-20 us against a
-* zero-amplitude run) read -1826 uV with the OTA's gate resistors removed (estimate 1800 uV)
-* and -233 uV with them (estimate 208 uV); at 100 MHz (tmax 0.1 ns) with them, -10 uV (estimate
-* 7 uV).
-* Liveness first (design review DR-4): the op must converge, the reference current must lie in
-* its corner's window and the follower's output within 20 mV of 0.5 V; the figures print as
-* failing values (-999) otherwise.
+JUJAR input disturbance split
 .include fixtures/ota_follower.spice
 
-* the follower's feedback: out to the inverting input
+* unity feedback
 vfb fb out dc 0
-* the reference's live window at this corner and temperature (refsense_lo, refsense_hi of
-* fixtures/refsense.spice), copied to nodes the control block reads
+* reference live window
 vwin_lo win_lo refsense_lo dc 0
 vwin_hi win_hi refsense_hi dc 0
 
 .control
-* sentinels: every figure fails unless the analyses below ran and the circuit is live
+* failing sentinels
 let vout_v = -999
 let iref_na = -999
 let split_10meg_pct = -999
@@ -55,11 +33,12 @@ end
 echo "vout_v = $&vout_v"
 echo "iref_na = $&iref_na"
 echo "live = $&live"
+* ac 1 on the input EMF
 alter vin acmag=1
 ac dec 50 1meg 1g
-* the EMF is 1 V: the squares of the gate-source phasors are already relative to it
+* split in %: |Vgs1|^2 - |Vgs2|^2 against a 1 V EMF
 let a = 100*(mag(v(xota.g1) - v(nw))^2 - mag(v(xota.g2) - v(nw))^2)
-* a failed meas keeps its old value: start from values that fail
+* a failed meas keeps its old value
 let a10 = -999
 let a100 = -999
 let a1g = -999
@@ -69,6 +48,7 @@ meas ac a1g find a at=1g
 if live > 0
   if a10 > -999
     let split_10meg_pct = a10
+    * shift estimate: 18.5 mV times the split
     let shift_est_10meg_uv = 185*abs(a10)
   end
   if a100 > -999

@@ -1,10 +1,4 @@
-"""Figures of the EMI benches (benches/emi_*.sp) from the files their decks write.
-
-    python3 -m jujar.emi {supply|input} [FOLDER]
-
-FOLDER defaults to $SIGNOFF_DIR. Prints "name = number" lines; exits non-zero with the reason when
-a file is missing or garbled or a figure cannot be measured.
-"""
+"""EMI bench figures."""
 
 import math
 import sys
@@ -13,21 +7,16 @@ from jujar import measure as m
 from jujar.post import _emit, _folder
 
 
-# The EMI benches (benches/emi_*.sp): the disturbance frequencies, each file's tag, and the
-# length of the judged window. The deck runs each frequency twice with the same tstep, tmax and
-# options (the disturbed run may add time points where it needs them), at zero amplitude and
-# disturbed, from the op, with the sine starting at t = 0.
+# disturbance frequencies by file tag
 EMI_FREQS = {"1meg": 1e6, "10meg": 1e7, "100meg": 1e8, "1g": 1e9}
-EMI_STEP_AT = 1e-6      # the small supply step of the settling run (step.txt) starts here
-SETTLE_TAUS = 7         # the window starts at least this many tau_slow after the sine (DR-7)
-DRIFT_REL, DRIFT_ABS = 0.05, 2e-6
+EMI_STEP_AT = 1e-6      # supply step time
+SETTLE_TAUS = 7         # window start, in tau_slow
+DRIFT_REL, DRIFT_ABS = 0.05, 2e-6     # settled drift bound
 
 
-# Whole cycles in each judged window, by count (DR-10): the window's length falls with frequency,
-# so the 1 GHz runs, which cost the most points, stay short. The decks (benches/emi_*.sp) size
-# their records with the same counts.
+# window cycles; the decks size their records with the same counts
 EMI_WINDOW_CYCLES = {"1meg": 10, "10meg": 20, "100meg": 50, "1g": 200}
-LIVE_VOUT, LIVE_VOUT_TOL = 0.5, 0.02     # the follower's output at the op, and its tolerance (DR-4)
+LIVE_VOUT, LIVE_VOUT_TOL = 0.5, 0.02     # live follower output
 
 
 def emi_window_cycles(tag):
@@ -36,11 +25,9 @@ def emi_window_cycles(tag):
 
 
 def check_live(folder, step):
-    """Liveness (DR-4): the op's output and sensed reference current, and the reference current at
-    the end of the step run, must be live, else no figure is measured.
+    """Raise unless the op and the end of the step run are live.
 
-    live.txt: one number a line: v(out) at the op (V), sensed reference current (nA), its corner's
-    window (lowest, highest, nA). step: the step run's table (t, v(out), sensed current in A).
+    live.txt: v(out) at the op (V), sensed reference current (nA), window low and high (nA).
     """
     live = m.read_columns(folder / "live.txt", ncols=1)
     if live.shape[0] != 4:
@@ -60,13 +47,8 @@ def check_live(folder, step):
 def emi(folder, psrr=True):
     """Rectified DC shifts of the follower under a sine disturbance.
 
-    live.txt: the op's liveness (check_live). step.txt: t, v(out), sensed reference current,
-    after a small supply step at EMI_STEP_AT: gives tau_slow, the slower of the two decays.
-    emi_TAG_0.txt and emi_TAG_a.txt: t, v(out), v(node disturbed) at zero amplitude and disturbed.
-    Two windows of whole cycles, tau_slow apart, end at the record's end; the first must start at
-    least 7 tau_slow after the sine, and the shift must agree in both within 5 % or 2 uV, else the
-    run fails. PSRR (supply case): first harmonic of the supply pin over that of out, in the later
-    window.
+    step.txt: t, v(out), sensed reference current. emi_TAG_0.txt, emi_TAG_a.txt: t, v(out),
+    v(disturbed node), at zero amplitude and disturbed.
     """
     step = m.read_columns(folder / "step.txt", ncols=3)
     check_live(folder, step)
@@ -82,7 +64,7 @@ def emi(folder, psrr=True):
         loud = m.read_columns(folder / f"emi_{tag}_a.txt", ncols=3)
         end = min(quiet[-1, 0], loud[-1, 0])
         cycles = emi_window_cycles(tag)
-        # the second window ends on the record's last whole cycle; the first lies tau_slow earlier
+        # two windows tau_slow apart, the later at the end
         gap = math.ceil(tau * freq) / freq
         start2 = math.floor((end - cycles / freq) * freq + 1e-6) / freq
         start1 = start2 - gap

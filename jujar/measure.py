@@ -1,13 +1,6 @@
-"""Measurements that the ngspice decks of the JUJAR channel cannot make in `.meas`.
+"""Waveform measurements.
 
-Every function takes sampled waveforms as simulators write them: time points unevenly spaced,
-values linear between points. Integrals are exact for that piecewise-linear waveform, and window
-edges are interpolated, so a mean or a harmonic over whole cycles does not depend on where the
-simulator happened to put its points (design review DR-6).
-
-Every function raises MeasureError when it cannot measure: a missing or garbled file, a window
-outside the record, a crossing that is not there. A measurement that cannot run never returns a
-number.
+Waveforms are piecewise linear on uneven time points; integrals over them are exact.
 """
 
 import math
@@ -67,7 +60,7 @@ def _clip(t, y, t0, t1):
     """The piecewise-linear waveform on [t0, t1], with both edges interpolated."""
     if t1 <= t0:
         raise MeasureError(f"empty window [{t0:g}, {t1:g}]")
-    # A relative tolerance of 1e-9 of the record's length allows a window that ends at the last point.
+    # slack for a window ending at the last point
     slack = 1e-9 * max(abs(t[-1]), abs(t[0]), 1e-30)
     if t0 < t[0] - slack or t1 > t[-1] + slack:
         raise MeasureError(f"window [{t0:g}, {t1:g}] lies outside the record [{t[0]:g}, {t[-1]:g}]")
@@ -114,7 +107,7 @@ def harmonic(t, y, freq, t_start, cycles, order=1):
     h = b - a
     slope = (yb - ya) / h
     ea, eb = np.exp(-1j * w * a), np.exp(-1j * w * b)
-    # integral over [a, b] of (ya + slope (t - a)) exp(-j w t) dt, integrated by parts
+    # each segment's integral, by parts
     integral = (ya * ea - yb * eb) / (1j * w) + slope * (eb - ea) / (w * w)
     return complex(2 * np.sum(integral) / (t1 - t0))
 
@@ -139,7 +132,7 @@ def settle_time(t, y, final, tol, t_from=0.0):
     if not outside.any():
         return max(0.0, float(t[0] - t_from))
     last = int(np.nonzero(outside)[0][-1])
-    # Interpolate where the waveform enters the band after its last excursion.
+    # band entry after the last excursion
     y0, y1 = y[last] - final, y[last + 1] - final
     edge = band if y0 > 0 else -band
     frac = (y0 - edge) / (y0 - y1) if y0 != y1 else 1.0
@@ -190,7 +183,7 @@ def loop_margins(f, loop):
         raise MeasureError("the loop gain never falls to 1 in the swept range")
     ugf = crossings[0]
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    # Bring the low-frequency phase of a negative-feedback loop gain near 0 (not 360).
+    # low-frequency phase near 0, not 360
     phase -= 360.0 * round(phase[0] / 360.0)
     at = float(np.interp(math.log10(ugf), np.log10(f), phase))
     return ugf, 180.0 + at
@@ -253,10 +246,9 @@ def decay_time(t, y, t_step, final=None, depth=6):
     The excursion |y - final| is followed from its largest value down through the levels
     peak / e^k, k = 1 ... depth. Over each span of two e-folds, from peak / e^k to peak / e^(k+2),
     the local time constant is half the time taken; the largest of them is returned, so a fast
-    part does not hide a slower tail that still stands above peak / e^depth where the fast part
-    has gone (design review DR-7): with depth 6, a tail of a tenth of the fast part at the peak is
-    found, one of a hundredth is not (a listed miss in the tests). Levels the record does not
-    reach are left out. final defaults to the last value.
+    part does not hide a slower tail: with depth 6, a tail of a tenth of the fast part at the
+    peak is found, one of a hundredth is not. Levels the record does not reach are left out.
+    final defaults to the last value.
 
     Raises MeasureError when the step moved nothing or the excursion has not fallen to 1/e^3 of
     its peak by the end of the record.

@@ -1,11 +1,4 @@
-"""Figures of the JUJAR benches from the files their decks write (signoff's `post` scripts).
-
-    python3 -m jujar.post BENCH [FOLDER]
-
-FOLDER defaults to $SIGNOFF_DIR, the run's folder. Prints "name = number" lines; exits non-zero
-with the reason when a file is missing or garbled or a figure cannot be measured, so that a run
-that cannot be judged fails.
-"""
+"""Bench figure scripts."""
 
 import math
 import os
@@ -61,7 +54,7 @@ def loop(folder):
     _emit("pm_deg", pm)
 
 
-# The channel bench's signal (benches/channel.sp): 40 Hz, judged over 4 whole cycles from 100 ms.
+# channel bench signal and window
 CHANNEL_FREQ, CHANNEL_START, CHANNEL_CYCLES = 40.0, 0.1, 4
 
 

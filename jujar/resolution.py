@@ -1,18 +1,9 @@
-"""Resolution of the EMI shifts (design review DR-6): the same bench at the normal time step and
-tolerance, and with tmax halved and reltol cut tenfold, must agree on each signed shift within 5 %
-or 2 uV.
-
-    python3 -m jujar.resolution BASE.txt FINE.txt
-
-Each file holds the figures that `python3 -m jujar.emi` printed for one run ("name = number" a
-line). Prints one line a frequency and exits non-zero when a shift moved too far, or when a file
-is missing, garbled or lacks a shift the other has.
-"""
+"""EMI shift resolution check."""
 
 import math
 import sys
 
-REL, ABS_UV = 0.05, 2.0
+REL, ABS_UV = 0.05, 2.0     # allowed move
 
 
 class ResolutionError(Exception):

@@ -1,6 +1,4 @@
-"""Tests of jujar/emi.py, the EMI benches' figure script, on synthetic run folders with known
-answers: uneven time grids, a shift that settles, unequal values in both orders wherever a worst
-is picked, a shift that has not settled, a dead circuit, and missing or garbled files."""
+"""EMI figure script tests."""
 
 import math
 import shutil
@@ -14,7 +12,7 @@ from jujar import emi
 CASES = Path(__file__).parent / "cases"
 
 SHIFTS = {"1meg": 120e-6, "10meg": -40e-6, "100meg": 5e-6, "1g": 300e-6}
-# first harmonic of out, peak; the supply pin carries 50 mV peak: PSRR = 20 log10(50 mV / this)
+# peak first harmonic of out
 OUT_AMPS = {"1meg": 50e-6, "10meg": 5e-6, "100meg": 0.5e-6, "1g": 50e-9}   # 60, 80, 100, 120 dB
 
 
@@ -47,12 +45,12 @@ def emi_folder(folder, tau_out=1e-6, tau_iref=0.5e-6, shifts=None, out_amps=None
     after = t >= emi.EMI_STEP_AT
     decay_out = np.where(after, np.exp(-(t - emi.EMI_STEP_AT) / tau_out), 1)
     decay_iref = np.where(after, np.exp(-(t - emi.EMI_STEP_AT) / tau_iref), 1)
-    # the step moves out by 20 uV and the sensed current by 1 %, each with its own decay
+    # step: out 20 uV, current 1 %
     write(folder / "step.txt", t, 0.5 + 20e-6 * (1 - decay_out),
           iref_end * (1 - 0.01 * decay_iref))
     for tag, freq in emi.EMI_FREQS.items():
         n = int((end - record_from) * freq * points_per_cycle)
-        # uneven grid: the points crowd on one half of the record
+        # uneven grid
         t = record_from + np.linspace(0, 1, n) ** 1.3 * (end - record_from)
         settle = 1 - np.exp(-t / settle_tau)
         quiet = 0.5 + 0 * t
@@ -89,7 +87,7 @@ def test_emi_known_shifts_and_psrr(tmp_path, capsys):
 
 
 def test_emi_worst_in_either_order(tmp_path, capsys):
-    # the largest shift and the least PSRR now lie at the other end of the band
+    # worst at the other end
     emi_folder(tmp_path, shifts={"1meg": -300e-6, "10meg": -40e-6, "100meg": 5e-6, "1g": 120e-6},
                out_amps={"1meg": 50e-9, "10meg": 0.5e-6, "100meg": 5e-6, "1g": 50e-6})
     status, values, err = figures(capsys, ["post", "supply", str(tmp_path)])
@@ -101,7 +99,7 @@ def test_emi_worst_in_either_order(tmp_path, capsys):
 
 
 def test_emi_tau_slow_is_the_slower_decay(tmp_path, capsys):
-    # the reference current decays slower than the output: tau_slow follows it
+    # current decays slower than out
     emi_folder(tmp_path, tau_out=0.4e-6, tau_iref=1.0e-6)
     status, values, err = figures(capsys, ["post", "supply", str(tmp_path)])
     assert status == 0, err
@@ -120,7 +118,7 @@ def test_emi_input_case(tmp_path, capsys):
 
 
 def test_emi_window_before_settling_fails(tmp_path, capsys):
-    # tau = 2.5 us: 7 tau = 17.5 us does not fit before the windows of a 20 us record
+    # 7 tau does not fit
     emi_folder(tmp_path, tau_out=2.5e-6)
     status, values, err = figures(capsys, ["post", "supply", str(tmp_path)])
     assert status == 1
@@ -129,7 +127,7 @@ def test_emi_window_before_settling_fails(tmp_path, capsys):
 
 
 def test_emi_shift_still_moving_fails(tmp_path, capsys):
-    # the shift creeps on by 10 uV a microsecond: windows 1 us (tau_slow) apart disagree
+    # shift creeps 10 uV per us
     emi_folder(tmp_path, creep=10.0)
     status, values, err = figures(capsys, ["post", "supply", str(tmp_path)])
     assert status == 1
@@ -146,7 +144,7 @@ def test_emi_dead_output_fails(tmp_path, capsys):
 
 
 def test_emi_dead_reference_fails(tmp_path, capsys):
-    # live at the op, but the sensed current has left its window by the end of the step run
+    # reference dies after the op
     emi_folder(tmp_path, iref_end=20e-12)
     status, values, err = figures(capsys, ["post", "supply", str(tmp_path)])
     assert status == 1

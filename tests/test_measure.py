@@ -1,9 +1,4 @@
-"""Tests of jujar/measure.py on signals with known answers.
-
-Each test is tight enough to catch a factor of 2, a swapped sign or a swapped edge; grids are
-uneven where the function claims not to care; worst-picks are tried in both orders; missing and
-garbled inputs must raise.
-"""
+"""Waveform measurement tests."""
 
 import math
 from pathlib import Path
@@ -65,11 +60,11 @@ def test_read_wrong_column_count_fails():
 # ---- means over whole cycles ----
 
 def test_cycle_mean_of_offset_sine_on_crowded_grid():
-    # A plain average of the samples would read the crowded half-cycle: +0.64 x amplitude off.
+    # plain sample mean is off
     f, amp, dc = 1e6, 10e-3, 0.5
     t = crowded_grid(f, 5)
     y = dc + amp * np.sin(2 * math.pi * f * t)
-    assert abs(np.mean(y) - dc) > 3e-3          # the naive mean is wrong here
+    assert abs(np.mean(y) - dc) > 3e-3
     assert m.cycle_mean(t, y, f, 1e-6, 3) == pytest.approx(dc, abs=2e-6)
 
 
@@ -84,7 +79,7 @@ def test_cycle_mean_sees_a_small_shift_with_its_sign():
 
 
 def test_cycle_mean_window_edges_are_interpolated():
-    # A ramp's mean over [t0, t1] is its value at the middle, whatever the grid.
+    # ramp mean: its mid-window value
     t = np.array([0.0, 0.13, 0.5, 0.51, 2.0])
     y = 3.0 * t
     assert m.mean(t, y, 0.2, 1.2) == pytest.approx(3.0 * 0.7, rel=1e-12)
@@ -158,7 +153,7 @@ def test_settle_time_from_above():
 
 def test_never_settled_fails():
     t = np.linspace(0, 10e-6, 101)
-    y = 1e-12 * np.ones_like(t)           # a dead reference's leakage, far from its live value
+    y = 1e-12 * np.ones_like(t)           # dead reference leakage
     with pytest.raises(m.MeasureError, match="never settled"):
         m.settle_time(t, y, 200e-9, 0.02)
 
@@ -173,7 +168,7 @@ def two_pole_loop(f, a0=1e4, p1=100.0, p2=1e6):
 def test_loop_margins_of_two_pole_loop():
     f = np.logspace(0, 8, 801)
     ugf, pm = m.loop_margins(f, two_pole_loop(f))
-    # |L| = 1: solve (1+(u/p1)^2)(1+(u/p2)^2) = a0^2
+    # |L| = 1 by iteration
     u = 1e4 * 100
     for _ in range(50):
         u = 1e4 / math.sqrt((1 / 100 ** 2) * (1 + (u / 1e6) ** 2)) if u > 0 else u
@@ -185,7 +180,7 @@ def test_loop_margins_of_two_pole_loop():
 
 def test_loop_margins_sign_matters():
     f = np.logspace(0, 8, 801)
-    # Positive feedback in this convention reads 180 degrees away.
+    # positive feedback reads 180 deg away
     ugf, pm = m.loop_margins(f, -two_pole_loop(f))
     assert pm < -100 or pm > 200
 
@@ -273,7 +268,7 @@ def test_decay_time_takes_the_slow_part_of_two():
     fast, slow = 0.2e-6, 3e-6
     t = np.linspace(0, 60e-6, 12001)
     y = 1.0 - 30e-6 * np.exp(-t / fast) - 10e-6 * np.exp(-t / slow)   # undershoot, slow tail
-    # from 1/e^4 of the 40 uV peak down, the slow tail alone is left: its 3 us is the answer
+    # below 1/e^4 only the slow tail
     assert m.decay_time(t, y, 0.0) == pytest.approx(slow, rel=0.02)
 
 
@@ -285,7 +280,7 @@ def test_decay_time_slow_tail_under_a_tenfold_fast_part():
 
 
 def test_decay_time_order_of_the_parts_does_not_matter():
-    # the same two time constants with the amplitudes swapped: the slow one either way
+    # amplitudes swapped
     t = np.linspace(0, 20e-6, 40001)
     a = 0.5 + 10e-6 * np.exp(-t / 0.1e-6) + 100e-6 * np.exp(-t / 0.75e-6)
     b = 0.5 + 100e-6 * np.exp(-t / 0.1e-6) + 10e-6 * np.exp(-t / 0.75e-6)

@@ -1,4 +1,4 @@
-"""Tests of jujar/post.py, the benches' figure scripts, on synthetic run folders with known answers."""
+"""Bench figure script tests."""
 
 import math
 
@@ -57,10 +57,10 @@ def test_loop_two_injections(tmp_path, capsys):
     s = 2j * math.pi * f
     a = 1e4 / (1 + s / (2 * math.pi * 30))
     zs, zl = 1e6, 1 / (s * 2e-12)
-    # voltage injection vi = 1 between the returned side (OTA output) and the forward side
+    # 1 V injected at the break
     v_fwd = 1 / (1 + a + zs / zl)
     v_ret = v_fwd - 1
-    # current injection of 1 A into the joined node
+    # 1 A injected at the node
     v_node = zl * zs / (zs + zl * (1 + a))
     i_ret = (-a * v_node - v_node) / zs
     i_fwd = i_ret + 1

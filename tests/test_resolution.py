@@ -1,4 +1,4 @@
-"""Tests of jujar/resolution.py (design review DR-6) on figure files with known answers."""
+"""Resolution check tests."""
 
 import pytest
 
@@ -13,7 +13,7 @@ def write(path, figures):
 def test_small_moves_hold_and_large_ones_do_not(tmp_path, capsys):
     base = write(tmp_path / "b.txt", {"tau_slow_us": 0.87, "shift_1meg_signed_uv": -906.3,
                                       "shift_100meg_signed_uv": -12.88})
-    # 1 MHz moves 1.2 % (holds); 100 MHz moves 2.38 uV, over both 5 % and 2 uV (fails)
+    # 1 MHz holds, 100 MHz fails
     fine = write(tmp_path / "f.txt", {"tau_slow_us": 0.87, "shift_1meg_signed_uv": -917.1,
                                       "shift_100meg_signed_uv": -10.50})
     assert r.main(["res", base, fine]) == 1
@@ -37,9 +37,9 @@ def test_a_sign_flip_is_a_move_of_twice_the_shift():
 
 def test_either_order_of_the_runs_is_judged_on_the_base():
     a, b = {"shift_1meg_signed_uv": 40.0}, {"shift_1meg_signed_uv": 42.1}
-    # base 40 uV: allowed max(2.0, 2.0), a move of 2.1 fails
+    # base 40 uV: 2.1 uV fails
     assert r.compare(a, b)[0][-1] is False
-    # base 42.1 uV: allowed 2.105 (5 % of the base), the same move holds
+    # base 42.1 uV: 2.1 uV holds
     assert r.compare(b, a)[0][4] == pytest.approx(2.105)
     assert r.compare(b, a)[0][-1] is True
 

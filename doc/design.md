@@ -163,3 +163,169 @@ resolution check (`make emi-resolution`, outside CI, tmax halved and reltol 1e-5
 the supply shifts by at most 0.19 uV and the input shifts by 3.41 uV at 1 MHz (3 %), 0.71, 1.13
 and 0.33 uV at the others: every one within 5 % or 2 uV; figures below about 1 uV say only that
 the shift is that small.
+
+## 7. Fixtures and benches
+What each bench and fixture does, for you to read beside its deck. Figures are from the
+schematic, with the run that made them.
+
+### Follower fixture (`benches/fixtures/ota_follower.spice`)
+The OTA as a unity-gain follower at 0.5 V with a 1 pF cap_cmim load (25.8 um square at about
+1.5 fF/um2), with the channel's reference, the same `jujar_nwell` junction on the OTA's well as in
+the channel, and the buffer's tail (2 unit NMOS) on `vbn` as its real load. Used by the
+`follower`, `split` and EMI benches.
+
+- Parameters, which the including deck may override after the `.include`: `dvdd`, the peak of the
+  sine EMF in series with the supply behind 50 ohm (no decoupling on chip); `dvin`, the peak of the
+  sine EMF in series with the 0.5 V input source behind 50 ohm; `fdist`, the frequency of both
+  sines; `tdist`, their start. The sine offsets repeat the DC values, so that a transient keeps
+  the supply at {vdd} and the input at 0.5 V (failure notes).
+- The fixture leaves the OTA's output `out` and its inverting input `fb` apart: the deck joins
+  them (a 0 V source, or the loop-break probe of `follower`).
+- Nodes for the deck: `out`, `fb`, `inp`, `vdd` (the chip's supply pin, after the 50 ohm), `vbp`,
+  `vbn`, `nw`, and the refsense fixture's `vrefsense`. Ammeters: `vidd` (the whole fixture:
+  reference, OTA, refsense) and `vidd_ota` (the OTA alone, part of `vidd`'s).
+
+### Reference sense (`benches/fixtures/refsense.spice`)
+A kit unit PMOS (4 um / 4 um, the bias interface's unit) with its gate on `vbp` copies the unit
+current I_u into the ammeter `vrefsense`, which holds its drain at {vdd}/2, where the sense device
+is saturated at every corner. The sensed current in nA is `1e9 * i(vrefsense)` (positive). A
+live reference reads inside its window; a dead one reads leakage only (pA), more than four decades
+below the lowest window (about 90 nA).
+
+The bench provides node `vdd` (the supply pin of the cell under test), node `vbp`, ground, the
+parameter `vdd` and the kit's model libraries (the resistor library defines `rsh_rhigh`). The
+fixture adds the nodes `refsense_d`, `refsense_lo`, `refsense_hi`, the sources `vrefsense`,
+`brefsense_lo`, `brefsense_hi` and the parameters `refsense_i27_na`, `refsense_margin`,
+`iref_min_na`, `iref_max_na`; a bench must not reuse those names.
+
+Two windows, in nA:
+- `v(refsense_lo)`, `v(refsense_hi)`: node voltages (1 V per nA, isolated nodes that load nothing)
+  holding the window at the run's temperature (ngspice's `temper`), for this resistor corner and
+  {vdd}. Read them after the op.
+- `.param iref_min_na`, `iref_max_na`: the same window widened to 0-70 C (low end at 0 C, factor
+  0.8416; high end at 70 C, factor 1.3054), because ngspice's parameter parser has no `temper`.
+  They judge liveness only; a bench that can read node voltages uses the nodes.
+
+Centre: the sensed current is I = n U_T ln(K) / R(T), PTAT over the rhigh resistor, so it
+follows the kit's rhigh sheet resistance `rsh_rhigh` (1360 typ, 1700 wcs, 1020 bcs Ohm/sq), the
+temperature and, weakly, the supply; the MOS process moves it by about 1 %:
+
+    I_c = 201.4 nA * (1360 / rsh_rhigh)^1.13 * (1 + 0.21 /V * (vdd - 1.2))
+          * (1 + 6.343e-3 (T - 27) + 1.765e-5 (T - 27)^2)
+
+Fitted to op runs of `jujar_ref` with this sense device and 9 more unit PMOS on `vbp` (the startup
+bench's load then) at 7 corners (MOS tt / ss / ff with rhigh typ, and tt/wcs, tt/bcs, ss/wcs,
+ff/bcs), 0, 27 and 70 C, and vdd 1.08, 1.14, 1.2, 1.26, 1.32 V (105 points, 128 to 375 nA): the
+fit lies within 1.1 % of every point. Mismatch: 20 fixed-seed samples (seeds 1-20,
+mos_tt_mismatch and res_typ_mismatch, 27 C, 1.2 V) gave 201.2 nA mean, 4.9 % one sigma, 180 to
+219 nA. Window: I_c times 0.70 to 1.30, about 6 sigma of that mismatch plus the fit's error. The
+fitting runs had the cell's wire loads as plain capacitors; with the kit's cparasitic in their
+place the startup bench's ops read the same (201.4, 127.94, 373.88 nA at tt, ss_cold, ff_hot).
+The fit holds for the cell as sized when it was made: refit it after you resize `jujar_ref`.
+
+### Electrode model (`benches/fixtures/electrode.spice`)
+Each lead is 51 kOhm || 47 nF in series; the `elp` lead carries a 300 mV half-cell offset; a
+third, identical lead ties the body to the channel's mid-rail reference `vref`. Bench parts, not
+IP. The bench provides `sp` and `sn` (the signal EMFs on the body side of each lead, referred to
+`body`) and `vref`; it gets `elp`, `eln` (the channel's input pins) and `body`.
+
+### `follower`
+Loop gain of the OTA as a unity-gain follower, by Middlebrook's double injection at the break
+between `out` and `fb`: a series voltage (`vprobe`, + on the forward side `fb`), then a current
+into `fb` (`iprobe`).
+
+    Tv = -v(out)/v(fb)                    voltage injected
+    Ti = -i_ret/i_fwd                     current injected; i_ret flows from out into fb,
+                                          i_fwd = i_ret + 1 from fb into the OTA's input
+    T  = (Tv Ti - 1) / (Tv + Ti + 2)      exact for any impedance on either side
+
+`pm_deg` is 180 + phase(T) at the first fall of |T| through 1 (`ugf_hz`). The same two injections
+written out and read by `python3 -m jujar.post loop` gave the same `pm_deg` within 0.001 deg and
+`ugf_hz` within 0.03 % (one run at tt, an earlier sizing of the OTA). Liveness first (design
+review DR-4): the op must converge, the sensed reference current must lie in its corner's window
+and the output within 20 mV of 0.5 V; `pm_deg` and `ugf_hz` print as failing values (-999)
+otherwise. The op also prints the first-stage output `vo1_v` (design review DR-8: at least
+0.22 V at ff_hot) and the OTA's own supply current `idd_ua`.
+
+### `split`
+The follower fixture, closed, with ac 1 on the input EMF (in series with the 0.5 V source, behind
+50 ohm). Above the loop band the follower no longer holds `fb` at `inp`: the disturbance divides
+between the two gate-to-tail capacitances and the tail-to-ground capacitance (well junction, tail
+device).
+
+The figure: a = (|v(g1) - v(nw)|^2 - |v(g2) - v(nw)|^2) / |e|^2, with g1, g2 the gates of the pair
+(inside the OTA) and e the EMF (1 V ac), printed in %. The pair's second-order term turns a
+gate-source phasor V into a DC drain current (1/4) I'' |V|^2 per device, so the DC difference
+current that the mirror passes on, and thus the rectified input offset, goes as
+|V_gs1|^2 - |V_gs2|^2. With a tail capacitance c to ground and gate-to-tail C a side, a is
+c / (2C + c) times the gate swing squared: it counts both the split's asymmetry and any cut of the
+gate swing. In weak inversion the offset is (E^2 / (4 n U_T)) a: with E = 50 mV peak and n U_T
+about 34 mV, about 18.5 mV times a (design review DR-3); `shift_est_*_uv` print that estimate, and
+`emi_input` measures the shift itself. One transient of this fixture at tt, 10 MHz, 50 mV peak
+(tmax 1 ns, reltol 1e-4, mean over 10-15 us and 15-20 us against a zero-amplitude run) read
+-1826 uV with the OTA's gate resistors removed (estimate 1800 uV) and -233 uV with them (estimate
+208 uV); at 100 MHz (tmax 0.1 ns) with them, -10 uV (estimate 7 uV). These runs had the first OTA
+sizing. Liveness as in `follower`; the figures print as -999 without it.
+
+### `buffer`
+The buffer's feedback is inside the cell, so its loop gain comes from the closed-loop response of
+the unity follower: H = v(out)/v(in), L = H / (1 - H), from .ac at the op, with the input at
+{vdd}/2 through 50 ohm and the 2 pF sample load (cap_cmim 36.5 um square at 1.5 fF/um2). Liveness
+first: the op must converge, the output must sit within 20 mV of the input's DC, and the sensed
+reference current must lie in its window at the run's temperature; `pm_deg` and `ugf_hz` print
+as -999 otherwise.
+
+### `startup`
+Two power-up cases, each recorded to 90 us past the end of the ramp (100 us by default), with a
+time step of at most 50 ns, or 1/2000 of a long ramp:
+- case 0, the specification's case: the supply ramps from 0 to {vdd} through 1 ohm, every node
+  starting at 0 (`uic`). The PMOS gates start at 0 V, so this case can start a beta multiplier
+  without any help from its start-up.
+- case 1, the dead state: the supply is at {vdd} throughout; the initial op holds `vbp` at the
+  supply and `vbn` at ground (the zero-current state, `.ic` without `uic`), and the hold is
+  released at t = 0. Every other node, the start-up's included, starts from that op, so the
+  start-up sees the dead state as it would sense it in DC. Only the start-up (or, slowly,
+  leakage) lifts the loop out of it.
+
+It prints:
+- `iref_op_na`: the live op of the same circuit at {vdd}, the liveness figure; it must converge
+  and lie inside the live window.
+- `iref_lo_na`, `iref_hi_na`: the live window at this corner and temperature (refsense nodes).
+- `iref_na`, `iref_dead_na`: the sensed current at the end of the record, cases 0 and 1.
+- `settle_ramp_us`, `settle_dead_us`: the time from t = 0 (the start of the ramp, or the release)
+  until the sensed current stays within 2 % of `iref_op_na`. Each reads 1e6 (far above the row's
+  50 us) unless the op converged inside the window and that case's end-of-record current lies
+  inside the window and within 2 % of `iref_op_na`: a reference that never starts carries a
+  steady leakage current that would otherwise read as settled.
+- `settle_us`: the later of the two; the reference must settle from either initial state.
+
+Load: a stand-in for the channel's bias devices, 13 unit PMOS gates on `vbp` (the OTA's tail, 5,
+and second-stage load, 8) plus the refsense unit PMOS, 14 in all; 3 unit NMOS gates on `vbn` (the
+buffer's tail). Parameters (`signoff sim ... --at NAME=VALUE`): `ramp_us`, the supply ramp time
+(default 10); `dead_nodeset`, 1 to put a `.nodeset` on the dead state (`vbp` at {vdd}, `vbn` at 0)
+before the op, to show that the op leaves it (default 0).
+
+## 8. Measurement code (`jujar/`)
+- `python3 -m jujar.post {ac|loop|channel} [FOLDER]` and `python3 -m jujar.emi {supply|input}
+  [FOLDER]` are signoff's `post` scripts. FOLDER defaults to `$SIGNOFF_DIR`, the run's folder.
+  They print "name = number" lines and exit non-zero with the reason when a file is missing or
+  garbled or a figure cannot be measured, so that a run that cannot be judged fails.
+- `jujar/measure.py` takes sampled waveforms as simulators write them: time points unevenly
+  spaced, values linear between points. Integrals are exact for that piecewise-linear waveform,
+  and window edges are interpolated, so a mean or a harmonic over whole cycles does not depend on
+  where the simulator put its points (design review DR-6). Every function raises `MeasureError`
+  when it cannot measure (a missing or garbled file, a window outside the record, a crossing that
+  is not there); it never returns a number then.
+- `decay_time` follows the excursion after a step down through six e-folds and returns the
+  slowest local time constant (design review DR-7): a tail of a tenth of the fast part at the peak
+  is found, one of a hundredth is not (a listed miss in `tests/test_measure.py`).
+- `jujar/post.py channel`: gain from the first harmonic of `out` over that of the input EMF at
+  40 Hz, over 4 whole cycles from 100 ms.
+- `python3 -m jujar.resolution BASE.txt FINE.txt` compares the figures that `python3 -m jujar.emi`
+  printed for two runs of one EMI bench (design review DR-6): every signed shift must agree
+  within 5 % or 2 uV. It prints one line a frequency and exits non-zero when a shift moved too
+  far, or when a file is missing, garbled or lacks a shift the other has.
+- Tests (`tests/`): signals and run folders with known answers, each tight enough to catch a
+  factor of 2, a swapped sign or a swapped edge; uneven grids where a function claims not to care;
+  worst-picks in both orders; a shift that has not settled and a dead circuit (EMI); missing and
+  garbled inputs, which must fail.
