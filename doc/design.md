@@ -164,6 +164,65 @@ the supply shifts by at most 0.19 uV and the input shifts by 3.41 uV at 1 MHz (3
 and 0.33 uV at the others: every one within 5 % or 2 uV; figures below about 1 uV say only that
 the shift is that small.
 
+### How the EMI decks run
+The three decks (`benches/emi_supply.sp`, `emi_input.sp`, `emi_supply_100mv.sp`) hold the
+netlist part only: the follower fixture, the disturbance's peak (`dvdd` of 50 mV or 100 mV on the
+supply EMF, `dvin` of 50 mV on the input EMF, read back in the control block through the source
+`vamp`), the resolution switch `emi_fine`, the unity feedback and the reference's live window.
+Their one control script is `benches/fixtures/emi_control.spice`, which each deck includes inside
+its `.control` block after setting two ngspice variables: `emi_source`, the fixture's source that
+carries the sine (`vsup` or `vin`; any other value stops the run), and `emi_node`, the node saved
+beside `out` (`vdd`, the chip's supply pin, or `inp`, the OTA's non-inverting input). `signoff
+sim` reads the include into the run deck (`build/signoff/.../run.sp`), as it does every project
+`.include`. `jujar/emi.py` reads the files that the script writes and prints the figures
+(shifts, drifts, and in the supply case PSRR).
+
+Runs, all from the op:
+- op, liveness (design review DR-4): the follower's output within 20 mV of 0.5 V and the sensed
+  reference current inside its corner's window; nothing else runs otherwise, so every figure
+  fails. `live.txt`: vout (V), iref (nA), window low and high (nA), one a line.
+- step: a 10 mV supply step at 1 us with 200 ns edges, so that capacitive kicks do not mask the
+  slow tail, for tau_slow, the slower decay of `out` and of the sensed reference current (design
+  review DR-7). `step.txt`: t, v(out), i(vrefsense).
+- 1 MHz, 10 MHz, 100 MHz, 1 GHz: at zero amplitude, then disturbed, with the same tstep, tmax,
+  tstart and options (design review DR-6). `emi_TAG_0.txt` and `emi_TAG_a.txt`: t, v(out),
+  v(emi_node) from tstart to the end.
+
+Record length: the judged windows (whole cycles, counted as in `jujar/emi.py`) end at the record's
+end; the earlier of the two lies tau_slow before the later one and must start at least 7 tau_slow
+after the sine. The script takes tau_slow from its own step run (half the time from 1/e to 1/e^3
+of the largest excursion from the final value, the rule of `jujar/measure.decay_time`; a failed
+measure keeps its sentinel) and runs each frequency to 12 tau + the window + two cycles (the tau
+gap's rounding and a spare), so the earlier window starts near 11 tau; it writes from 6 tau on.
+`jujar/emi.py` measures tau again (six e-folds; in scratch runs of other OTA sizings it read up to
+1.9 times the deck's estimate, where `out` crosses its final value after the step) and fails the
+run when a window starts before 7 of its tau: 12 tau allows 1.5 times the estimate (8.5 tau
+allowed 1.06). A tau_slow above 3 us stops the run (design review DR-10: the 1 GHz runs' point
+count grows with it).
+
+Time step, fixed: tmax = period / 20 at 1, 10 and 100 MHz and period / 10 at 1 GHz, where the runs
+cost the most points (design review DR-10). `emi_fine=1` halves every tmax and sets
+reltol = 1e-5: the resolution check of design review DR-6, run outside CI (`make
+emi-resolution`, or one bench with `signoff sim signoff/jujar.toml emi_supply --corner tt
+--samples 0 -j 1 --at emi_fine=1`). The frequency, points-per-cycle and window-cycle vectors sit
+in ngspice's const plot, which `destroy all` leaves alone.
+
+Sources: every transient sets both of the fixture's sine sources in full with `alter` (offset,
+peak, frequency, no delay), so that the runs do not depend on the fixture's own sine values, and
+the zero-amplitude and disturbed runs differ only in the peak of `emi_source`: supply case
+vsup = vdd + amplitude * sin, vin = 0.5 V; input case vsup = vdd, vin = 0.5 V + amplitude * sin.
+
+When the three decks' control blocks became the one shared script, the three benches were run at
+tt before and after (`signoff sim signoff/jujar.toml emi_supply emi_input emi_supply_100mv
+--corner tt --samples 0 -j 2`, schematic, 2 min 38 s each time): every printed figure and every
+file written by the decks was byte-for-byte the same (for example tau_slow 1.1237 us, supply shift
+at 1 MHz -3.5698 uV, input shift at 1 MHz -111.47 uV, 100 mV supply shift at 1 MHz -14.277 uV).
+With the shared script, the supply case with `--at emi_fine=1` at tt ran (2 min 30 s, schematic)
+and printed the resolution check's note; against the run before it, `python3 -m jujar.resolution`
+read moves of 0.191 uV at 1 MHz (-3.570 to -3.761 uV), 0.005 uV at 10 MHz, 0.001 uV at 100 MHz and
+0.049 uV at 1 GHz, each within its 2 uV allowance. The input case was not rerun with the fine
+settings after the change, and `make emi-resolution` was not run.
+
 ## 7. Fixtures and benches
 What each bench and fixture does, for you to read beside its deck. Figures are from the
 schematic, with the run that made them.
