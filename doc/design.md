@@ -1,0 +1,390 @@
+# JUJAR design notes
+
+How the first cut of the channel was sized, with the runs that made each number. All figures
+are from the schematic (transistors, the kit's models, estimated wire loads) unless a line says
+otherwise; nothing here is from an extracted layout, and the Python model is not built yet.
+"signoff sim BENCH --corner C" stands for
+`PATH=build/venv/bin:$PATH signoff sim signoff/jujar.toml BENCH --corner C` in the project root.
+
+## 1. Summing-node budget (design review DR-1)
+
+The summing nodes `inp` and `inm` are held only by the pseudo-resistors (PR) and see the gate of
+the OTA's thin-oxide PMOS input devices. Their DC current is the net gate tunnelling current; its
+shot noise is 2q times the sum of the magnitudes of the tunnelling parts.
+
+### Candidate input devices (scratch runs, not kept in the project)
+Op and .noise runs of one sg13_lv_pmos, gate 0.6 V, body on source, 250 nA, drain 0.3 V, at tt /
+ss_cold / ff_hot. Net gate current in pA:
+
+| W / L (um) | tt | ss_cold | ff_hot | note |
+|---|---|---|---|---|
+| 40 / 10 | 32 | 17 | 63 | channel tunnelling grows with L^2 at fixed current |
+| 100 / 4 | 9.3 | 5.1 | 3.1 | |
+| 200 / 2 | 4.7 | 3.7 | -30.6 | sum of magnitudes about 44 / 12 / 181 pA |
+| 400 / 1 | 2.0 | 4.6 | -92 | |
+
+At a fixed area W L (flicker noise about 5e-10 V^2 um^2 / (W L) at 1 Hz) the net current falls
+with L until the overlap parts, which grow with W, take over at ff_hot. W = 200 um, L = 2 um
+(400 um^2, 20 fingers for a common-centroid pair) was chosen as the least worst-corner current
+for the area.
+
+### The chosen pair in the OTA, at the channel's operating point
+`signoff sim pr --corner C` (benches/pr.sp, part 1: the OTA as a follower at {vdd}/2), with the first
+OTA sizing (section 2); with the present OTA the CI run reads +3.71 / +3.89 / -54.7 pA into `inp`,
+sums of magnitudes 55 / 21 / 301 pA, and drops of 142 / 281 / -101 mV:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| net current into `inp` (inode_pa) | +1.04 pA | +3.16 pA | -68.1 pA |
+| net current into `inm` (iinm_pa) | +0.41 pA | +2.62 pA | -53.5 pA |
+| shot-noise density at 10 Hz (ishot) | 3.69e-15 A/rtHz | 1.68e-15 | 9.40e-15 |
+| sum of magnitudes (isum_pa = ishot^2 / 2q) | 42.6 pA | 8.8 pA | 276 pA |
+
+### What the budget asks, and where it stands
+- Shot noise referred to the input: i_n / (2 pi f Cin), integrated from 1 Hz up, gives
+  i_n / (2 pi Cin) per node. With Cin = 250 pF: 2.35 uVrms a node at tt, 6.0 uVrms at ff_hot;
+  both nodes 3.3 and 8.5 uVrms. The budget line is 4 uVrms for both nodes: met at tt and ss_cold,
+  over at ff_hot by a factor of 2.1, which alone passes the 8 uVrms row. Meeting it at ff_hot needs
+  Cin of about 530 pF (0.35 mm^2 of MIM per side) or a sum of magnitudes under about 62 pA, that
+  is an input pair of about a quarter of the area, whose flicker noise would then double.
+- f_L <= 1 Hz at ff_hot (row band_low: 2 Hz) with Cf = 2.5 pF needs r_inc >= 64 GOhm at
+  -68 pA. For any element whose DC drop grows at least as fast as its current (diode chains,
+  resistors) r_inc |I| stays at or below the drop, so the drop would be 4.4 V (2.2 V for 2 Hz).
+  Only an element whose current tracks the node current (a saturated device with a tracking bias)
+  or a cancellation of the gate current itself can meet it.
+- DC drop target I_net / (2 pi f_L Cf) < 50 mV: the diode-chain PR drops 84 mV at tt, 272 mV at
+  ss_cold and -125 mV at ff_hot (`signoff sim pr`, part 2).
+
+Choice for this first cut: Cin = 250 pF (one cap_cmim of the area of 100 units of 2.50 pF),
+Cf = 2.5 pF (one unit), ratio 100; pair W = 200 um, L = 2 um; PR of two anti-parallel pairs of
+diode-connected PMOS (4 um / 1 um) in series, bodies on vdd. With them the channel meets gain,
+band and noise at tt, and misses band_low (20.6 Hz) and noise (10.5 uVrms) at ff_hot
+(`signoff sim ac --corner ff_hot`, `signoff sim noise --corner ff_hot`). The analysis above says
+that no sizing of a diode-type PR meets band_low at ff_hot with this input device; the attempts at
+other PR structures are in the failures notes (section "Pseudo-resistor").
+
+## 2. OTA (`cells/jujar_ota.spice`)
+Two-stage Miller OTA: PMOS pair (200 um / 2 um, 20 fingers) in its own n-well with the bodies on
+the tail (`nw`), NMOS mirror load (7 um / 32 um), NMOS output device (1.6 um / 1 um) with a PMOS
+load from `vbp`, Cc (cap_cmim, 6.15 pF at tt) and Rz (rhigh, 156 kOhm at tt) in series from
+`out` to the first-stage output. Tail 5 units (1.0 uA at tt), output load 8 units. Against the
+input-induced shift (design review DR-3): matched rppd gate resistors of 25.6 kOhm and
+gate-to-tail cap_cmim capacitors of 8.23 pF a side, so that the tail follows the gates at
+1 MHz and above (the error falls as c / 2C, c the tail's capacitance to ground). The device
+comments in the cell give each size's reason and the run behind it.
+
+| figure (signoff sim follower / split / emi_input) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| follower PM (deg), row follower_pm >= 55 | 75.5 | 80.7 | 67.9 |
+| follower UGF (kHz) | 439 | 330 | 608 |
+| first-stage output (V), DR-8 >= 0.22 | 0.303 | 0.349 | 0.268 |
+| OTA supply current (uA) | 2.62 | 1.66 | 4.86 |
+| split of the input disturbance at 10 MHz (%) | 0.048 | 0.035 | 0.068 |
+| input-induced shift at 1 MHz, 50 mV (uV), row 1000 | 111.5 | 93.6 | 132.9 |
+
+The first sizing (tail 3 units, 75 kOhm gate resistors, no gate-to-tail capacitors) read
+follower PM 76.2 / 83.5 / 65.0 deg and shifts at 1 MHz of 906 / 1209 / 760 uV (tt / ss_cold /
+ff_hot), missing shift_input_1meg at ss_cold; the failures notes give the path between the
+two. With the new sizing the channel at tt reads gain 39.49 dB, f_L 0.97 Hz, f_H 3748 Hz
+(`signoff sim ac`), noise 6.35 uVrms (`noise`), supply current 3.38 uA (`idd`), loop PM 91.5 deg
+(`loop`; 91.2 at ff_hot); the CI run's figures are in the README.
+
+## 3. Channel at tt
+With the first OTA sizing, `signoff sim ac / noise / idd / loop / channel --corner tt`: gain
+39.52 dB at 100 Hz, f_L 0.91 Hz, f_H 4.58 kHz, noise 6.57 uVrms, supply current 2.58 uA, loop PM
+90.8 deg, transient gain at 40 Hz through the electrode model 39.56 dB. With the present OTA see
+section 2 and the README's table (CI run). The output sits 50 mV above the mid-rail reference, the
+difference of the two PR drops at their leakage currents.
+
+At ff_hot with the first OTA sizing (`signoff sim ... --corner ff_hot`): gain 39.33 dB, f_L 20.6 Hz (band_low missed),
+f_H 8.48 kHz, noise 10.5 uVrms (missed), supply current 4.73 uA, loop PM 90.6 deg, transient
+gain at 40 Hz 32.5 dB (function missed: the 40 Hz signal sits one octave above f_L).
+
+At ss_cold no channel figure is measured: the channel's only DC state has the output 248 mV
+above the reference (scratch transients, failures notes), out of the benches' 100 mV liveness
+window, and ngspice's op does not reach it. The pseudo-resistors' resistance near zero current
+(about 1.75 TOhm at 0 C on the ss process) turns the sub-picoampere difference between the two
+summing nodes' gate currents into drops of +184 mV and -63 mV. This, the pseudo-resistor's
+rectification and band_low at ff_hot are the weak points of the plan that this cut shows: all
+three ask for a pseudo-resistor whose resistance follows a bias, not its own current.
+
+## 4. Bias reference (`cells/jujar_ref.spice`)
+Self-biased beta multiplier: an NMOS pair of 1 : 8 fingers with an rhigh resistor (about
+660 kOhm at tt) under the wide device, so the branch current is n U_T ln 8 / R, PTAT over rhigh;
+a PMOS mirror of half-unit devices, so that a unit PMOS (4 um / 4 um) on `vbp` or a unit NMOS
+(2 um / 4 um) on `vbn` carries the unit current I_u. The start-up senses DC, with no capacitor:
+a weak PMOS stack pulls node `su` up, a copy of the NMOS diode pulls it down once the loop
+carries current, and an NMOS injector from `vbp` into `vbn` conducts only while `su` is high.
+
+| figure (signoff sim startup, 9 unit gates of load on vbp: the first OTA) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| unit current I_u at the op (iref_op_na) | 201.4 nA | 127.9 nA | 373.9 nA |
+| settle within 2 %, 10 us supply ramp from 0 (settle_ramp_us) | 11.55 us | 14.42 us | 11.12 us |
+| settle within 2 %, released from the dead state at full supply (settle_dead_us) | 2.33 us | 4.08 us | 0.85 us |
+
+Row startup (at most 50 us): settle_us is the later of the two cases, 11.55 / 14.42 / 11.12 us.
+The live window that every bench checks (fixture `benches/fixtures/refsense.spice`) is a fit of
+I_u over the rhigh corner, the supply and the temperature, within 1.1 % of 105 op runs, widened
+by 0.70 to 1.30 for mismatch (20 fixed-seed samples at tt: 4.9 % one sigma). The reference
+loop's slow time constant (design review DR-5) reads about 0.97 us at ss_cold in the scratch
+runs of the start-up study (not kept), and 1.12 / 1.62 / 0.92 us as the follower's tau_slow in
+the EMI benches of the CI run (section 6), inside the EMI records. With the present OTA the
+stand-in load on `vbp` is 13 unit gates; CI reads settle_us 10.9 / 17.8 / 11.4 us. Scratch runs of the same bench with
+ramps of 1 us and 10 ms: with a 10 ms ramp the settle time (about 9.3 ms) is set by the ramp
+itself. The planted fault `ref_no_startup` (injector gate on its own source) is caught by the
+dead-state case at ss_cold only: at tt and ff_hot leakage lifts the loop within the record
+(settle 32 us and 11 us in a patched copy).
+
+## 5. Buffer (`cells/jujar_buf.spice`)
+Five-transistor NMOS-input follower from the feedback node to the 2 pF sample load, tail of two
+unit NMOS on `vbn`; the output is the dominant pole.
+
+| figure (signoff sim buffer) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| phase margin, 2 pF (row buffer_pm >= 55 deg) | 81.2 deg | 83.1 deg | 79.0 deg |
+| offset at {vdd}/2 | 2.95 mV | 0.43 mV | 5.35 mV |
+| supply current | 0.52 uA | 0.34 uA | 0.93 uA |
+
+## 6. EMI benches (design review DR-3, DR-6, DR-7, DR-10)
+The OTA follower at 0.5 V with 1 pF (`benches/fixtures/ota_follower.spice`, with the reference and
+the n-well junction), 50 mV peak through 50 ohm on the supply or on the non-inverting input, at
+1 MHz, 10 MHz, 100 MHz and 1 GHz; the shift is the mean of the output over whole cycles against a
+zero-amplitude run on the same grid (`jujar/measure.py`, `jujar/emi.py`). CI run, schematic:
+
+| figure (uV) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| supply, 1 MHz / 10 MHz / 100 MHz / 1 GHz | 3.57 / 0.90 / 0.56 / 0.47 | 2.23 / 1.91 / 1.02 / 0.90 | 3.96 / 0.32 / 0.26 / 0.24 |
+| input, 1 MHz / 10 MHz / 100 MHz / 1 GHz | 111.5 / 14.9 / 1.12 / 0.78 | 93.6 / 15.4 / 1.23 / 0.96 | 132.9 / 14.1 / 0.32 / 2.38 |
+| supply, 100 mV peak, largest of the four | 14.3 | | |
+
+Eight fixed-seed mismatch samples at tt: supply 2.92 to 3.78 uV, input 108.3 to 114.8 uV. The
+large-signal PSRR from the first harmonic is 28.0 to 28.5 dB (stretch row, 40 dB: missed). The
+resolution check (`make emi-resolution`, outside CI, tmax halved and reltol 1e-5 at tt) moved
+the supply shifts by at most 0.19 uV and the input shifts by 3.41 uV at 1 MHz (3 %), 0.71, 1.13
+and 0.33 uV at the others: every one within 5 % or 2 uV; figures below about 1 uV say only that
+the shift is that small.
+
+### How the EMI decks run
+The three decks (`benches/emi_supply.sp`, `emi_input.sp`, `emi_supply_100mv.sp`) hold the
+netlist part only: the follower fixture, the disturbance's peak (`dvdd` of 50 mV or 100 mV on the
+supply EMF, `dvin` of 50 mV on the input EMF, read back in the control block through the source
+`vamp`), the resolution switch `emi_fine`, the unity feedback and the reference's live window.
+Their one control script is `benches/fixtures/emi_control.spice`, which each deck includes inside
+its `.control` block after setting two ngspice variables: `emi_source`, the fixture's source that
+carries the sine (`vsup` or `vin`; any other value stops the run), and `emi_node`, the node saved
+beside `out` (`vdd`, the chip's supply pin, or `inp`, the OTA's non-inverting input). `signoff
+sim` reads the include into the run deck (`build/signoff/.../run.sp`), as it does every project
+`.include`. `jujar/emi.py` reads the files that the script writes and prints the figures
+(shifts, drifts, and in the supply case PSRR).
+
+Runs, all from the op:
+- op, liveness (design review DR-4): the follower's output within 20 mV of 0.5 V and the sensed
+  reference current inside its corner's window; nothing else runs otherwise, so every figure
+  fails. `live.txt`: vout (V), iref (nA), window low and high (nA), one a line.
+- step: a 10 mV supply step at 1 us with 200 ns edges, so that capacitive kicks do not mask the
+  slow tail, for tau_slow, the slower decay of `out` and of the sensed reference current (design
+  review DR-7). `step.txt`: t, v(out), i(vrefsense).
+- 1 MHz, 10 MHz, 100 MHz, 1 GHz: at zero amplitude, then disturbed, with the same tstep, tmax,
+  tstart and options (design review DR-6). `emi_TAG_0.txt` and `emi_TAG_a.txt`: t, v(out),
+  v(emi_node) from tstart to the end.
+
+Record length: the judged windows (whole cycles, counted as in `jujar/emi.py`) end at the record's
+end; the earlier of the two lies tau_slow before the later one and must start at least 7 tau_slow
+after the sine. The script takes tau_slow from its own step run (half the time from 1/e to 1/e^3
+of the largest excursion from the final value, the rule of `jujar/measure.decay_time`; a failed
+measure keeps its sentinel) and runs each frequency to 12 tau + the window + two cycles (the tau
+gap's rounding and a spare), so the earlier window starts near 11 tau; it writes from 6 tau on.
+`jujar/emi.py` measures tau again (six e-folds; in scratch runs of other OTA sizings it read up to
+1.9 times the deck's estimate, where `out` crosses its final value after the step) and fails the
+run when a window starts before 7 of its tau: 12 tau allows 1.5 times the estimate (8.5 tau
+allowed 1.06). A tau_slow above 3 us stops the run (design review DR-10: the 1 GHz runs' point
+count grows with it).
+
+Time step, fixed: tmax = period / 20 at 1, 10 and 100 MHz and period / 10 at 1 GHz, where the runs
+cost the most points (design review DR-10). `emi_fine=1` halves every tmax and sets
+reltol = 1e-5: the resolution check of design review DR-6, run outside CI (`make
+emi-resolution`, or one bench with `signoff sim signoff/jujar.toml emi_supply --corner tt
+--samples 0 -j 1 --at emi_fine=1`). The frequency, points-per-cycle and window-cycle vectors sit
+in ngspice's const plot, which `destroy all` leaves alone.
+
+Sources: every transient sets both of the fixture's sine sources in full with `alter` (offset,
+peak, frequency, no delay), so that the runs do not depend on the fixture's own sine values, and
+the zero-amplitude and disturbed runs differ only in the peak of `emi_source`: supply case
+vsup = vdd + amplitude * sin, vin = 0.5 V; input case vsup = vdd, vin = 0.5 V + amplitude * sin.
+
+When the three decks' control blocks became the one shared script, the three benches were run at
+tt before and after (`signoff sim signoff/jujar.toml emi_supply emi_input emi_supply_100mv
+--corner tt --samples 0 -j 2`, schematic, 2 min 38 s each time): every printed figure and every
+file written by the decks was byte-for-byte the same (for example tau_slow 1.1237 us, supply shift
+at 1 MHz -3.5698 uV, input shift at 1 MHz -111.47 uV, 100 mV supply shift at 1 MHz -14.277 uV).
+With the shared script, the supply case with `--at emi_fine=1` at tt ran (2 min 30 s, schematic)
+and printed the resolution check's note; against the run before it, `python3 -m jujar.resolution`
+read moves of 0.191 uV at 1 MHz (-3.570 to -3.761 uV), 0.005 uV at 10 MHz, 0.001 uV at 100 MHz and
+0.049 uV at 1 GHz, each within its 2 uV allowance. The input case was not rerun with the fine
+settings after the change, and `make emi-resolution` was not run.
+
+## 7. Fixtures and benches
+What each bench and fixture does, for you to read beside its deck. Figures are from the
+schematic, with the run that made them.
+
+### Follower fixture (`benches/fixtures/ota_follower.spice`)
+The OTA as a unity-gain follower at 0.5 V with a 1 pF cap_cmim load (25.8 um square at about
+1.5 fF/um2), with the channel's reference, the same `jujar_nwell` junction on the OTA's well as in
+the channel, and the buffer's tail (2 unit NMOS) on `vbn` as its real load. Used by the
+`follower`, `split` and EMI benches.
+
+- Parameters, which the including deck may override after the `.include`: `dvdd`, the peak of the
+  sine EMF in series with the supply behind 50 ohm (no decoupling on chip); `dvin`, the peak of the
+  sine EMF in series with the 0.5 V input source behind 50 ohm; `fdist`, the frequency of both
+  sines; `tdist`, their start. The sine offsets repeat the DC values, so that a transient keeps
+  the supply at {vdd} and the input at 0.5 V (failure notes).
+- The fixture leaves the OTA's output `out` and its inverting input `fb` apart: the deck joins
+  them (a 0 V source, or the loop-break probe of `follower`).
+- Nodes for the deck: `out`, `fb`, `inp`, `vdd` (the chip's supply pin, after the 50 ohm), `vbp`,
+  `vbn`, `nw`, and the refsense fixture's `vrefsense`. Ammeters: `vidd` (the whole fixture:
+  reference, OTA, refsense) and `vidd_ota` (the OTA alone, part of `vidd`'s).
+
+### Reference sense (`benches/fixtures/refsense.spice`)
+A kit unit PMOS (4 um / 4 um, the bias interface's unit) with its gate on `vbp` copies the unit
+current I_u into the ammeter `vrefsense`, which holds its drain at {vdd}/2, where the sense device
+is saturated at every corner. The sensed current in nA is `1e9 * i(vrefsense)` (positive). A
+live reference reads inside its window; a dead one reads leakage only (pA), more than four decades
+below the lowest window (about 90 nA).
+
+The bench provides node `vdd` (the supply pin of the cell under test), node `vbp`, ground, the
+parameter `vdd` and the kit's model libraries (the resistor library defines `rsh_rhigh`). The
+fixture adds the nodes `refsense_d`, `refsense_lo`, `refsense_hi`, the sources `vrefsense`,
+`brefsense_lo`, `brefsense_hi` and the parameters `refsense_i27_na`, `refsense_margin`,
+`iref_min_na`, `iref_max_na`; a bench must not reuse those names.
+
+Two windows, in nA:
+- `v(refsense_lo)`, `v(refsense_hi)`: node voltages (1 V per nA, isolated nodes that load nothing)
+  holding the window at the run's temperature (ngspice's `temper`), for this resistor corner and
+  {vdd}. Read them after the op.
+- `.param iref_min_na`, `iref_max_na`: the same window widened to 0-70 C (low end at 0 C, factor
+  0.8416; high end at 70 C, factor 1.3054), because ngspice's parameter parser has no `temper`.
+  They judge liveness only; a bench that can read node voltages uses the nodes.
+
+Centre: the sensed current is I = n U_T ln(K) / R(T), PTAT over the rhigh resistor, so it
+follows the kit's rhigh sheet resistance `rsh_rhigh` (1360 typ, 1700 wcs, 1020 bcs Ohm/sq), the
+temperature and, weakly, the supply; the MOS process moves it by about 1 %:
+
+    I_c = 201.4 nA * (1360 / rsh_rhigh)^1.13 * (1 + 0.21 /V * (vdd - 1.2))
+          * (1 + 6.343e-3 (T - 27) + 1.765e-5 (T - 27)^2)
+
+Fitted to op runs of `jujar_ref` with this sense device and 9 more unit PMOS on `vbp` (the startup
+bench's load then) at 7 corners (MOS tt / ss / ff with rhigh typ, and tt/wcs, tt/bcs, ss/wcs,
+ff/bcs), 0, 27 and 70 C, and vdd 1.08, 1.14, 1.2, 1.26, 1.32 V (105 points, 128 to 375 nA): the
+fit lies within 1.1 % of every point. Mismatch: 20 fixed-seed samples (seeds 1-20,
+mos_tt_mismatch and res_typ_mismatch, 27 C, 1.2 V) gave 201.2 nA mean, 4.9 % one sigma, 180 to
+219 nA. Window: I_c times 0.70 to 1.30, about 6 sigma of that mismatch plus the fit's error. The
+fitting runs had the cell's wire loads as plain capacitors; with the kit's cparasitic in their
+place the startup bench's ops read the same (201.4, 127.94, 373.88 nA at tt, ss_cold, ff_hot).
+The fit holds for the cell as sized when it was made: refit it after you resize `jujar_ref`.
+
+### Electrode model (`benches/fixtures/electrode.spice`)
+Each lead is 51 kOhm || 47 nF in series; the `elp` lead carries a 300 mV half-cell offset; a
+third, identical lead ties the body to the channel's mid-rail reference `vref`. Bench parts, not
+IP. The bench provides `sp` and `sn` (the signal EMFs on the body side of each lead, referred to
+`body`) and `vref`; it gets `elp`, `eln` (the channel's input pins) and `body`.
+
+### `follower`
+Loop gain of the OTA as a unity-gain follower, by Middlebrook's double injection at the break
+between `out` and `fb`: a series voltage (`vprobe`, + on the forward side `fb`), then a current
+into `fb` (`iprobe`).
+
+    Tv = -v(out)/v(fb)                    voltage injected
+    Ti = -i_ret/i_fwd                     current injected; i_ret flows from out into fb,
+                                          i_fwd = i_ret + 1 from fb into the OTA's input
+    T  = (Tv Ti - 1) / (Tv + Ti + 2)      exact for any impedance on either side
+
+`pm_deg` is 180 + phase(T) at the first fall of |T| through 1 (`ugf_hz`). The same two injections
+written out and read by `python3 -m jujar.post loop` gave the same `pm_deg` within 0.001 deg and
+`ugf_hz` within 0.03 % (one run at tt, an earlier sizing of the OTA). Liveness first (design
+review DR-4): the op must converge, the sensed reference current must lie in its corner's window
+and the output within 20 mV of 0.5 V; `pm_deg` and `ugf_hz` print as failing values (-999)
+otherwise. The op also prints the first-stage output `vo1_v` (design review DR-8: at least
+0.22 V at ff_hot) and the OTA's own supply current `idd_ua`.
+
+### `split`
+The follower fixture, closed, with ac 1 on the input EMF (in series with the 0.5 V source, behind
+50 ohm). Above the loop band the follower no longer holds `fb` at `inp`: the disturbance divides
+between the two gate-to-tail capacitances and the tail-to-ground capacitance (well junction, tail
+device).
+
+The figure: a = (|v(g1) - v(nw)|^2 - |v(g2) - v(nw)|^2) / |e|^2, with g1, g2 the gates of the pair
+(inside the OTA) and e the EMF (1 V ac), printed in %. The pair's second-order term turns a
+gate-source phasor V into a DC drain current (1/4) I'' |V|^2 per device, so the DC difference
+current that the mirror passes on, and thus the rectified input offset, goes as
+|V_gs1|^2 - |V_gs2|^2. With a tail capacitance c to ground and gate-to-tail C a side, a is
+c / (2C + c) times the gate swing squared: it counts both the split's asymmetry and any cut of the
+gate swing. In weak inversion the offset is (E^2 / (4 n U_T)) a: with E = 50 mV peak and n U_T
+about 34 mV, about 18.5 mV times a (design review DR-3); `shift_est_*_uv` print that estimate, and
+`emi_input` measures the shift itself. One transient of this fixture at tt, 10 MHz, 50 mV peak
+(tmax 1 ns, reltol 1e-4, mean over 10-15 us and 15-20 us against a zero-amplitude run) read
+-1826 uV with the OTA's gate resistors removed (estimate 1800 uV) and -233 uV with them (estimate
+208 uV); at 100 MHz (tmax 0.1 ns) with them, -10 uV (estimate 7 uV). These runs had the first OTA
+sizing. Liveness as in `follower`; the figures print as -999 without it.
+
+### `buffer`
+The buffer's feedback is inside the cell, so its loop gain comes from the closed-loop response of
+the unity follower: H = v(out)/v(in), L = H / (1 - H), from .ac at the op, with the input at
+{vdd}/2 through 50 ohm and the 2 pF sample load (cap_cmim 36.5 um square at 1.5 fF/um2). Liveness
+first: the op must converge, the output must sit within 20 mV of the input's DC, and the sensed
+reference current must lie in its window at the run's temperature; `pm_deg` and `ugf_hz` print
+as -999 otherwise.
+
+### `startup`
+Two power-up cases, each recorded to 90 us past the end of the ramp (100 us by default), with a
+time step of at most 50 ns, or 1/2000 of a long ramp:
+- case 0, the specification's case: the supply ramps from 0 to {vdd} through 1 ohm, every node
+  starting at 0 (`uic`). The PMOS gates start at 0 V, so this case can start a beta multiplier
+  without any help from its start-up.
+- case 1, the dead state: the supply is at {vdd} throughout; the initial op holds `vbp` at the
+  supply and `vbn` at ground (the zero-current state, `.ic` without `uic`), and the hold is
+  released at t = 0. Every other node, the start-up's included, starts from that op, so the
+  start-up sees the dead state as it would sense it in DC. Only the start-up (or, slowly,
+  leakage) lifts the loop out of it.
+
+It prints:
+- `iref_op_na`: the live op of the same circuit at {vdd}, the liveness figure; it must converge
+  and lie inside the live window.
+- `iref_lo_na`, `iref_hi_na`: the live window at this corner and temperature (refsense nodes).
+- `iref_na`, `iref_dead_na`: the sensed current at the end of the record, cases 0 and 1.
+- `settle_ramp_us`, `settle_dead_us`: the time from t = 0 (the start of the ramp, or the release)
+  until the sensed current stays within 2 % of `iref_op_na`. Each reads 1e6 (far above the row's
+  50 us) unless the op converged inside the window and that case's end-of-record current lies
+  inside the window and within 2 % of `iref_op_na`: a reference that never starts carries a
+  steady leakage current that would otherwise read as settled.
+- `settle_us`: the later of the two; the reference must settle from either initial state.
+
+Load: a stand-in for the channel's bias devices, 13 unit PMOS gates on `vbp` (the OTA's tail, 5,
+and second-stage load, 8) plus the refsense unit PMOS, 14 in all; 3 unit NMOS gates on `vbn` (the
+buffer's tail). Parameters (`signoff sim ... --at NAME=VALUE`): `ramp_us`, the supply ramp time
+(default 10); `dead_nodeset`, 1 to put a `.nodeset` on the dead state (`vbp` at {vdd}, `vbn` at 0)
+before the op, to show that the op leaves it (default 0).
+
+## 8. Measurement code (`jujar/`)
+- `python3 -m jujar.post {ac|loop|channel} [FOLDER]` and `python3 -m jujar.emi {supply|input}
+  [FOLDER]` are signoff's `post` scripts. FOLDER defaults to `$SIGNOFF_DIR`, the run's folder.
+  They print "name = number" lines and exit non-zero with the reason when a file is missing or
+  garbled or a figure cannot be measured, so that a run that cannot be judged fails.
+- `jujar/measure.py` takes sampled waveforms as simulators write them: time points unevenly
+  spaced, values linear between points. Integrals are exact for that piecewise-linear waveform,
+  and window edges are interpolated, so a mean or a harmonic over whole cycles does not depend on
+  where the simulator put its points (design review DR-6). Every function raises `MeasureError`
+  when it cannot measure (a missing or garbled file, a window outside the record, a crossing that
+  is not there); it never returns a number then.
+- `decay_time` follows the excursion after a step down through six e-folds and returns the
+  slowest local time constant (design review DR-7): a tail of a tenth of the fast part at the peak
+  is found, one of a hundredth is not (a listed miss in `tests/test_measure.py`).
+- `jujar/post.py channel`: gain from the first harmonic of `out` over that of the input EMF at
+  40 Hz, over 4 whole cycles from 100 ms.
+- `python3 -m jujar.resolution BASE.txt FINE.txt` compares the figures that `python3 -m jujar.emi`
+  printed for two runs of one EMI bench (design review DR-6): every signed shift must agree
+  within 5 % or 2 uV. It prints one line a frequency and exits non-zero when a shift moved too
+  far, or when a file is missing, garbled or lacks a shift the other has.
+- Tests (`tests/`): signals and run folders with known answers, each tight enough to catch a
+  factor of 2, a swapped sign or a swapped edge; uneven grids where a function claims not to care;
+  worst-picks in both orders; a shift that has not settled and a dead circuit (EMI); missing and
+  garbled inputs, which must fail.
