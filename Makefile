@@ -2,6 +2,7 @@
 #   make channel        the whole channel at the typical corner; prints its gain (signoff sim)
 #   make test           pytest, then `signoff run` whole on each configuration in signoff/
 #   make sim BENCH=ac CORNER=ss_cold    one bench at one corner while designing
+#   make crossings      each block's shortest bench at every crossing of the corners; build/crossings
 # signoff is a tool this project needs (it is on PATH); only a last line of SIGNOFF PASS is signed off.
 
 VENV := $(CURDIR)/build/venv
@@ -12,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: channel sim test pytest signoff pending clean emi-resolution
+.PHONY: channel sim test pytest signoff pending clean emi-resolution crossings
 
 # numpy, scipy and pytest from PyPI in a virtual environment of the build folder; its python3
 # comes first on PATH, so signoff's post scripts (python3 -m jujar...) import them too.
@@ -65,6 +66,12 @@ emi-resolution: $(VENV)/bin/python3
 	  echo "== $$bench at tt, base -> fine"; \
 	  $(PYTHON) -m jujar.resolution $(RES)/$$bench.base.txt $(RES)/$$bench.fine.txt || status=1; \
 	done; exit $$status
+
+# Outside CI: startup, follower, buffer, pr and ac once at each corner of crossings/crossings.toml
+# (process, supply, temperature and passives crossed), two runs at a time. Prints one table and
+# exits non-zero after the last crossing if any run failed or any row was missed.
+crossings: $(VENV)/bin/python3
+	@sh crossings/run.sh
 
 pending:
 	@echo "== signoff/pending: rows not met and parts not built"
