@@ -53,7 +53,7 @@ signoff: $(VENV)/bin/python3
 
 # Design review DR-6, outside CI: each EMI bench at tt as in CI and again with tmax halved and
 # reltol 1e-5 (emi_fine=1); every signed shift must move by under 5 % or 2 uV. Results are
-# recorded in docs/review.md. About 8 minutes.
+# recorded in doc/design_review.rst. About 8 minutes.
 RES := build/resolution
 emi-resolution: $(VENV)/bin/python3
 	@rm -rf $(RES); mkdir -p $(RES)

@@ -24,7 +24,7 @@ nonzero=""
 for c in $crossings; do
   n=$((n + 1))
   echo "== crossing $n of $total: $c"
-  set -- signoff sim "$config" $benches --corner "$c" -j 2 --out "$out/$c"
+  set -- signoff sim "$config" $benches --corner "$c" --samples 0 -j 2 --out "$out/$c"
   echo "$*"
   start=$(date +%s)
   "$@" > "$out/$c.log" 2>&1

@@ -16,7 +16,7 @@ DRIFT_REL, DRIFT_ABS = 0.05, 2e-6     # settled drift bound
 
 # window cycles; the decks size their records with the same counts
 EMI_WINDOW_CYCLES = {"1meg": 10, "10meg": 20, "100meg": 50, "1g": 200}
-LIVE_VOUT, LIVE_VOUT_TOL = 0.5, 0.02     # live follower output
+LIVE_VOUT_TOL = 0.02     # live follower output against its input level
 
 
 def emi_window_cycles(tag):
@@ -27,17 +27,18 @@ def emi_window_cycles(tag):
 def check_live(folder, step):
     """Raise unless the op and the end of the step run are live.
 
-    live.txt: v(out) at the op (V), sensed reference current (nA), window low and high (nA).
+    live.txt: v(out) at the op (V), sensed reference current (nA), window low and high (nA),
+    the input's DC level (V).
     """
     live = m.read_columns(folder / "live.txt", ncols=1)
-    if live.shape[0] != 4:
-        raise m.MeasureError(f"live.txt: {live.shape[0]} lines, expected four")
-    vout, iref, lo, hi = live[:, 0]
+    if live.shape[0] != 5:
+        raise m.MeasureError(f"live.txt: {live.shape[0]} lines, expected five")
+    vout, iref, lo, hi, level = live[:, 0]
     _emit("live_vout_v", vout)
     _emit("live_iref_na", iref)
-    if abs(vout - LIVE_VOUT) >= LIVE_VOUT_TOL:
+    if abs(vout - level) >= LIVE_VOUT_TOL:
         raise m.MeasureError(f"dead: the follower's output sits at {vout:.4g} V, not within "
-                             f"{LIVE_VOUT_TOL * 1e3:g} mV of {LIVE_VOUT:g} V")
+                             f"{LIVE_VOUT_TOL * 1e3:g} mV of its input at {level:g} V")
     for name, current in (("at the op", iref), ("after the step run", step[-1, 2] * 1e9)):
         if not lo < current < hi:
             raise m.MeasureError(f"dead: the reference current {name} is {current:.4g} nA, "

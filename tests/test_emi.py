@@ -32,7 +32,7 @@ def figures(capsys, argv):
 
 def emi_folder(folder, tau_out=1e-6, tau_iref=0.5e-6, shifts=None, out_amps=None, end=20e-6,
                record_from=6e-6, creep=0.0, points_per_cycle=24, pin_amp=50e-3,
-               live=(0.5003, 201.4, 130, 272), iref_end=2e-7):
+               live=(0.5003, 201.4, 130, 272, 0.5), iref_end=2e-7):
     """A run folder as the decks write it: live.txt, step.txt (decays of tau_out and tau_iref
     after the step), and each frequency's quiet and disturbed records from record_from to end.
     The disturbed output settles to its shift with the slower step decay, and creeps on at
@@ -136,7 +136,7 @@ def test_emi_shift_still_moving_fails(tmp_path, capsys):
 
 
 def test_emi_dead_output_fails(tmp_path, capsys):
-    emi_folder(tmp_path, live=(0.47, 201.4, 130, 272))
+    emi_folder(tmp_path, live=(0.47, 201.4, 130, 272, 0.5))
     status, values, err = figures(capsys, ["post", "supply", str(tmp_path)])
     assert status == 1
     assert "dead" in err

@@ -6,7 +6,10 @@ otherwise; nothing here is from an extracted layout, and the Python model is not
 "signoff sim BENCH --corner C" stands for
 `PATH=build/venv/bin:$PATH signoff sim signoff/jujar.toml BENCH --corner C` in the project root.
 
-## 1. Summing-node budget (design review DR-1)
+## 1. Summing-node budget (design review DR-1), first cut
+
+This section is the first cut's; section 9 gives the present pseudo-resistor and section 10 the
+channel as it stands.
 
 The summing nodes `inp` and `inm` are held only by the pseudo-resistors (PR) and see the gate of
 the OTA's thin-oxide PMOS input devices. Their DC current is the net gate tunnelling current; its
@@ -388,3 +391,72 @@ before the op, to show that the op leaves it (default 0).
   factor of 2, a swapped sign or a swapped edge; uneven grids where a function claims not to care;
   worst-picks in both orders; a shift that has not settled and a dead circuit (EMI); missing and
   garbled inputs, which must fail.
+
+## 9. Summing node and pseudo-resistor (`cells/jujar_pr.spice`)
+
+The pseudo-resistor is a bias-tracking element between a summing node `a` and its low-impedance
+side `b` (`vref` on the non-inverting side, `out` on the inverting side):
+- an NMOS (0.15 um / 280 um) from `a` to an inner node and a PMOS (0.15 um / 200 um) from there
+  to `b`; the NMOS saturates for current from `a` to `b`, the PMOS for the other direction, so the
+  element reads I = I_s tanh-like about zero and its drop stays small while the node current
+  stays under the saturation current I_s;
+- both gates are referred to `b` by diode replicas (50 fingers of the element's width, 4 um long),
+  fed from the reference by a PMOS on `vbp` (0.5 um / 100 um) and an NMOS on `vbn` (0.5 um /
+  40 um); the replicas' currents enter and leave `b`, never `a`;
+- bodies and wells: the PMOS's well is `b`, the NMOS's body the substrate; nothing on the node
+  sits in a well at VDD, and the one diffusion on `a` is the NMOS's 0.15 um drain.
+The long element against the short replica makes I_s move little over the corners (a sweep of
+the element alone with the bench's reference: the NMOS side's current at +0.12 V reads 5.3, 6.6
+and 9.5 pA at tt, ss_cold and ff_hot for an earlier sizing), where the reference's own current
+moves 0.64x to 1.86x. Sizing runs and the attempts on `band_low` are in the failure notes
+("band_low at ff_hot: three levers").
+
+`signoff sim pr --corner C` (schematic, 2026-12-25). The follower's input is held by a copy of the
+element to mid-rail, as the channel's non-inverting node is at DC:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| summing-node level (V) | 0.6325 | 0.6195 | 0.5873 |
+| node current into `inp` / `inm` (pA) | +1.55 / +0.67 | +2.91 / +2.27 | -27.0 / -17.9 |
+| junction leakage of the element on `a` (pA) | -0.22 | -0.24 | -0.37 |
+| drop of the element at the node current (mV) | +32.5 | +79.5 | -72.7 |
+| element's resistance at the node current (GOhm) | 33.7 | 165 | 1.66 |
+| rectified shift, 50 mV at 1 MHz across it (uV; row 700) | 23893 | 30609 | 1320 |
+
+Cin and Cf: Cin = 200 units of 2.50 pF (one cap_cmim of 577.7 um square in the simulation, 500.7
+pF by .ac against 2.503 pF for a unit), Cf = two units (5.0 pF). The shot noise of the node
+current refers to the input as i_n / (2 pi f Cin), so the doubled Cin halves it: channel noise at
+ff_hot 6.62 uVrms against 10.4 with 250 pF. MIM area: 2 x 202 units of 40.8 um square is
+0.673 mm2 for the two sides, 3.85 times the kit's recommended total MIM area per chip (MIM.gR,
+174,800 um2), plus the OTA's 0.015 mm2 (Cc and the two gate-to-tail capacitors). MIM.gR is a
+recommendation that the kit's DRC checks only with its RECOMMENDED switch; this area is the
+price of the noise row at ff_hot and of `band_low` at tt and ss_cold.
+
+## 10. Channel with the buffer in the loop (`cells/jujar_channel.spice`)
+
+Cf and the inverting pseudo-resistor return from the buffer's output `out`, so the loop divides
+the buffer's gain error; `jujar_channel_open` leaves `out` and `fb` apart for the `loop` bench,
+which breaks the loop there with the 2 pF load on `out`. The channel benches judge liveness from a
+converged op: reference current in its window, output within 50 mV of `vref`, summing nodes
+within 10 mV of each other. Options `itl1=2000 srcsteps=100` (failure notes).
+
+`signoff sim ac noise loop idd channel --corner C` (schematic, 2026-12-25):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain at 100 Hz (dB; row 39 to 41, target 40 +- 0.3) | 39.73 | 39.73 | 39.44 |
+| f_L (Hz; row 2) | 1.92 | 0.94 | 14.5 (missed) |
+| f_H (Hz; row 2000) | 3802 | 2418 | 7185 |
+| noise 1 Hz to 1 kHz (uVrms; row 8) | 5.47 | 5.38 | 6.62 |
+| loop phase margin (deg; row 55) | 90.3 | 90.5 | 89.4 |
+| 40 Hz through the electrodes (dB; row 39 to 41) | 39.83 | 39.86 | 39.09 |
+| output minus `vref` (mV) | +20.5 | +44.1 | +19.4 |
+| summing nodes, `inp` / `inm` (V) | 0.6323 / 0.6324 | 0.6203 / 0.6206 | 0.5868 / 0.5866 |
+| supply current (uA; row 5 at tt) | 3.38 | 2.15 | 6.24 |
+
+Gain at tt lies 0.27 dB under 40 dB: the non-inverting node's divider Cin / (Cin + Cf + the
+pair's gate load with the gate-to-tail capacitors). Output offset over 8 fixed-seed mismatch
+samples at tt (`signoff sim ac --corner tt --samples 8`): 8.7 to 28.1 mV (project row 50 mV).
+The input-induced shift of the follower with its input at mid-rail plus 0.1 V, above the highest
+summing-node level of any corner (ss_cold, 80 mV above mid-rail): 107.4 / 96.9 / 130.4 uV
+(`signoff sim emi_input_high`, project row 1000 uV).

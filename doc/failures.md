@@ -24,7 +24,7 @@ showed it.
   (408.5 um square); the drawn array stays 100 units. With it the op converges at tt and the
   summing nodes sit 15 mV from the reference.
 
-## Channel output 248 mV from the reference at ss_cold; benches stop there (open)
+## Channel output 248 mV from the reference at ss_cold; benches stopped there (fixed)
 - **What failed:** at ss_cold every channel bench (`ac`, `noise`, `idd`, `loop`, `channel`) stops
   as not live (design review DR-4): ngspice's direct op, gmin and source stepping fail ("singular
   matrix" at the OTA's Rz node), and its default 10 us transient op leaves the output at 0.14 V,
@@ -184,3 +184,66 @@ showed it.
 - Windows of 10 to 30 us misread rectification (-9.5 pA where long runs read +0.2 pA): an inner
   node drifting over milliseconds passes capacitive current. The bench runs 2000 cycles and
   checks that two windows 500 cycles apart agree.
+
+## band_low at ff_hot: three levers, still missed (open)
+Every figure below is from the schematic, `signoff sim signoff/jujar.toml ac --corner C` (2026-12-25),
+tt / ss_cold / ff_hot; "op failed" means ngspice reached no DC state and the bench stopped.
+- **What failed:** `band_low` at ff_hot (row: at most 2 Hz), 19.9 Hz with the first cut.
+- **Lever 1, the element (pseudo-resistor):** the diode chain gave way to a bias-tracking element:
+  an NMOS (saturates for current from the summing node to `b`) in series with a PMOS (saturates
+  the other way), both gates referred to `b` by diode replicas fed from the reference. Sizings:
+  | element L (NMOS / PMOS) | replica sources, PMOS on vbp | f_L (Hz) | output offset (mV) |
+  |---|---|---|---|
+  | 200 / 200 um | 1 / 68 um | 3.88 / 3.51 / 13.2 | 8.2 / 5.6 / 21.2 |
+  | 200 / 200 um | 1 / 136 um | 2.55 / op failed / 11.8 | 15.6 / - / 23.3 |
+  | 200 / 200 um | 1 / 200 um | 1.97 / 0.95 / 11.3 | 19.7 / 38.4 / 23.9 |
+  | 200 / 200 um | 0.5 / 100 um | 2.14 / 1.00 / 11.5 | 17.9 / 29.2 / 23.8 |
+  | 240 / 200 um | 0.5 / 100 um | 2.04 / 0.90 / 13.1 | 19.7 / 35.5 / 21.3 |
+  | 280 / 200 um (kept) | 0.5 / 100 um | 1.92 / 0.94 / 14.5 | 20.5 / 44.1 / 19.4 |
+  Halving the PMOS side's bias (sinks 0.5 / 80 um) left the op failed at tt and ss_cold and
+  ff_hot at 11.4 Hz. Node currents with the kept sizing (`signoff sim pr`): +1.55 / +2.91 /
+  -27.0 pA into `inp`, +0.67 / +2.27 / -17.9 pA into `inm`; junction leakage -0.22 / -0.24 /
+  -0.37 pA; element at the node current 33.7 / 165 / 1.66 GOhm.
+- **Lever 2, Cf:** Cin 250 -> 500 pF and Cf 2.5 -> 5 pF (ratio kept), which halves f_L for a given
+  resistance: with the kept element, f_L 14.5 Hz at ff_hot where 2.5 pF would give about 29 Hz;
+  noise at ff_hot fell from 10.4 to 6.62 uVrms.
+- **Lever 3, the pair's drain bias:** the NMOS mirror narrowed to 3.5 um and 2 um (its V_GS, so the
+  pair's drains, up toward the gate current's null at ff_hot): the op failed at every corner, and at
+  ff_hot the output sat 564 mV below the reference. The mirror's V_GS moves the diode side's
+  drain but not the first-stage output's (set by the output device), so the two input devices'
+  gate currents part by more than the element's saturation current, and the inverting side's
+  element cannot carry its node's current.
+- **Cause:** at ff_hot the input device's gate current is negative and ten times that of tt; the
+  pair's drains sit at the mirror's V_GS (about 0.27 V) while the gate current's null lies near
+  0.42 V (V_DG -0.24 V). The element carries -18 to -27 pA through its PMOS side well below that
+  side's saturation, where it is about 1.7 GOhm. Its slope there (300 pA/V) makes any drain
+  bias that differs between the two input devices move the output by several times the
+  difference.
+- **Fix:** open. What is left is a drain bias that follows the gate for both input devices alike
+  (the first-stage output and the mirror diode held to the same level) and sits near the null at
+  ff_hot; the row stands in `signoff/pending` with its best figure.
+
+## Channel benches: ngspice's op on the bias-tracking element
+- **What failed:** with the new element, `loop` at tt and ss_cold stopped as not live in some
+  sizings: direct iteration, gmin and source stepping failed, and ngspice's 10 us transient
+  fallback left the summing nodes hundreds of mV apart; a `.nodeset` of the summing nodes at
+  mid-rail made it worse (tt and ss_cold failed in `ac` too).
+- **Cause:** the op's Newton iteration on TOhm nodes needs more than ngspice's default 100
+  iterations.
+- **Fix:** `itl1=2000 srcsteps=100` in the configuration's options (`itl1=500` alone still left
+  `loop` at ss_cold unconverged). The channel benches now also fail when the summing nodes lie
+  more than 10 mV apart or the output more than 50 mV from the reference, which a state left by
+  the transient fallback does not pass.
+
+## Pseudo-resistor bench at the channel's level
+- **What failed:** the first way to take the node current at the channel's level, a channel
+  instance in the `pr` deck and a second op after moving the follower's input there, failed at
+  ss_cold (the second op fell back to a transient op with a dead reference) and made the
+  rectification transient stop ("timestep too small").
+- **Fix:** the follower's input is held by a copy of the pseudo-resistor to mid-rail, which is the
+  channel's non-inverting node at DC; one op then gives the node's level and current. The node's
+  level matches the channel's within 1 mV at every corner (0.6325 / 0.6195 / 0.5873 V against the
+  channel's 0.6323 / 0.6203 / 0.5868 V).
+- **Also met:** after two op runs ngspice names the noise plots noise2 and noise3; the bench read
+  `noise1`. The shot-noise figures of the old bench were dropped: with a copy of the element on
+  the node the sensed current is no longer the gate's short-circuit noise.
