@@ -11,8 +11,10 @@ How to read it:
 
 - Severity: *high* where the finding would let a binding row be missed or pass falsely,
   *medium* where it misleads a sizing or leaves a figure unrecorded, *low* otherwise.
-- "CI" is the CI run of 2026-12-24: ``.ci/run`` on a clean clone, which runs ``make test``
-  (pytest, then ``signoff run signoff/jujar.toml`` whole). Its verdict was SIGNOFF OPEN.
+- "CI" is a run of ``.ci/run`` on a clean clone, which runs ``make test`` (pytest, then
+  ``signoff run signoff/jujar.toml`` whole). Rows updated for the bias-tracking pseudo-resistor
+  (DR-1, DR-4, DR-9, DR-12 to DR-14, R-1 to R-3, case 2) give ``signoff sim`` figures of
+  2026-12-25 at tt / ss_cold / ff_hot; the others give the CI run of 2026-12-24.
 - "signoff sim B" is ``signoff sim signoff/jujar.toml B`` at the corner named.
 - Corners are written tt / ss_cold / ff_hot.
 - Every figure is from the schematic: transistors on the kit's models with estimated wire loads.
@@ -33,14 +35,13 @@ How to read it:
    * - **DR-1**: gate-tunnelling shot noise and net gate current of the thin-oxide input pair at
        the TOhm summing nodes; ``noise`` and ``band_low`` fail, worst at ff_hot.
      - high
-     - The summing node's current and shot noise are budget lines, measured first (design notes,
-       section 1). Cin 250 pF; input pair 200 um / 2 um, the least worst-corner current for its
-       area. No fix at ff_hot yet: the analysis shows that no diode-type pseudo-resistor meets
-       ``band_low`` there with this pair.
-     - Bench ``pr`` (``inode_pa``, ``ishot``, ``isum_pa``, ``vdrop_mv``, ``rinc_gohm``,
-       ``f_low_hz``) at every corner in CI; rows ``noise`` and ``band_low``.
-     - Node current +3.7 / +3.9 / -55 pA (CI). ``band_low`` missed at ff_hot (19.9 Hz),
-       ``noise`` missed at ff_hot (10.4 uVrms). Open, in ``signoff/pending``.
+     - Node current and shot noise are budget lines. Cin 500 pF and Cf 5 pF halve the shot
+       noise referred to the input; the bias-tracking pseudo-resistor is taken at the node's
+       current (design notes, sections 9 and 10).
+     - Bench ``pr`` (``inode_pa``, ``iinm_pa``, ``ileak_pa``, ``vdrop_mv``, ``rinc_gohm``) at
+       the channel's summing-node level, every corner in CI; rows ``noise`` and ``band_low``.
+     - Node current +1.55 / +2.91 / -27.0 pA. ``noise`` 5.47 / 5.38 / 6.62 uVrms, met.
+       ``band_low`` 1.92 / 0.94 Hz met, 14.5 Hz at ff_hot missed: open, in ``signoff/pending``.
    * - **DR-2**: the follower fixture had no n-well on the tail, so the input-induced shift read
        low.
      - high
@@ -66,9 +67,9 @@ How to read it:
        prints a liveness figure and stops as dead without it. ``startup`` adds the dead-state
        case.
      - Every bench's liveness figure; ``startup``; planted fault ``ref_no_startup``.
-     - See case 1 below. At ss_cold the channel benches stop as not live: the channel's DC
-       state has the output 248 mV above the reference, and ngspice's op does not reach it
-       (failure notes). Open for ss_cold.
+     - See case 1 below. The channel benches now need a converged op with the output within
+       50 mV of the reference and the summing nodes within 10 mV: live at every corner (output
+       +20.5 / +44.1 / +19.4 mV).
    * - **DR-5**: the reference loop's time constant at ss_cold, about 19 us with a 50 nA unit
        current, fails ``startup``.
      - high
@@ -106,10 +107,11 @@ How to read it:
      - 0.303 / 0.349 / 0.268 V (CI), above the 0.22 V target.
    * - **DR-9**: the ``loop`` bench cannot reach the OTA's output inside ``jujar_channel``.
      - medium
-     - ``jujar_channel_open`` in ``cells/jujar_channel.spice`` breaks the loop between
-       ``vo_ota`` and ``vo_fb``.
-     - Bench ``loop`` (double injection at the break); row ``loop_pm``.
-     - 91.5 deg at tt, 91.2 deg at ff_hot (CI); not measured at ss_cold (as DR-4).
+     - ``jujar_channel_open`` leaves the buffer's output ``out`` and the feedback node ``fb``
+       apart; the buffer now sits inside the loop (R-3).
+     - Bench ``loop`` (double injection between ``out`` and ``fb``, 2 pF on ``out``); row
+       ``loop_pm``.
+     - 90.3 / 90.5 / 89.4 deg, met at every corner.
    * - **DR-10**: CI run length, 40 minutes to over two hours for the EMI decks as planned.
      - medium
      - Seconds per point measured at tt; windows sized by cycle count (10 / 20 / 50 / 200
@@ -127,27 +129,30 @@ How to read it:
    * - **DR-12**: even with no gate current, ``f_L`` at ff_hot is 21.7 Hz: the pseudo-resistor
        is 2.9 GOhm near zero current there, and its diffusions leak 12 to 17 pA at 70 C.
      - high
-     - None yet: the pseudo-resistor is still the diode chain with its bodies on ``vdd``. The
-       element is to be chosen first, with its zero-current resistance and its leakage at
-       ff_hot as targets.
-     - Row ``band_low`` (bench ``ac``); bench ``pr`` counts the gate current only, not the
-       element's own leakage: open.
-     - ``band_low`` 19.9 Hz at ff_hot (CI); 2.9 GOhm near zero current at ff_hot (failure
-       notes). Open.
+     - The element is bias-tracking, its PMOS well on the low-impedance side and one 0.15 um
+       NMOS drain on the node; its saturation current is set from the reference through
+       replicas.
+     - Bench ``pr`` prints the element's junction leakage (``ileak_pa``) apart from the gate
+       current; row ``band_low``.
+     - Leakage -0.22 / -0.24 / -0.37 pA. ``band_low`` at ff_hot 14.5 Hz, set by the gate
+       current (-18 to -27 pA), not by the leakage: open.
    * - **DR-13**: a cascode on the pair's drains cannot reach the gate current's null at every
        corner and supply.
      - medium
-     - None yet: the first cut has no drain bias for the null. The drain bias is to follow the
-       gate and sit near or below the mirror diode.
-     - Open: no bench yet; the part will need its crossings at 1.08 V and 1.32 V.
-     - Not built. Open.
+     - Not built. One attempt moved the mirror's V_GS (narrower mirror): the two input devices'
+       drains parted and the inverting side's element could not carry its current (failure
+       notes, "band_low at ff_hot", lever 3).
+     - Open: no drain bias that follows the gate is built.
+     - Open, in ``signoff/pending`` under ``band_low``.
    * - **DR-14**: the plan's targets contradicted each other (node current, resistance window,
        Cin area).
      - medium
-     - The targets are node current at most 2 pA with Cf 2.5 pF, a resistance window per Cf
-       from a tracking bias, and Cin near 250 pF. Not met yet.
-     - Bench ``pr`` prints the node current; no row holds the 2 pA target: open.
-     - +3.7 / +3.9 / -55 pA (CI), over 2 pA at every corner; Cin 250 pF. Open.
+     - Cf 5 pF with Cin 500 pF (3.85 times MIM.gR, stated in the design notes, section 9); an
+       element whose resistance comes from a tracking bias.
+     - Bench ``pr`` prints the node current and the element at it; rows ``band_low``, ``noise``
+       and the project row ``offset_mismatch``.
+     - Node current under 4 pA at tt and ss_cold, -27 pA at ff_hot; offset 8.7 to 28.1 mV over
+       8 samples at tt. The 2 pA target is not held at ff_hot: open.
    * - **DR-15**: after power-up or a 300 mV electrode step at ss_cold the first cut takes
        about 25 minutes to come back within 4 mV.
      - medium
@@ -158,32 +163,24 @@ How to read it:
    * - **R-1**: 50 mV peak on VDD moves the whole channel's baseline by about -14 mV at tt,
        while every ``shift_supply_*`` row reads a few uV on the follower.
      - high
-     - None yet: the pseudo-resistors' bodies sit on ``vdd`` and the buffer's mirror rides
-       VDD. The planned project row on the channel's baseline under the supply disturbance is
-       not written.
-     - Open: no bench disturbs the whole channel's supply; the follower's rows ``shift_supply_*``
-       judge the OTA only.
-     - ``shift_supply_*`` 0.24 to 3.96 uV on the follower (CI); the channel's baseline is not
-       measured. Open.
+     - The pseudo-resistors' bodies and wells are off VDD (well on ``b``, NMOS body on the
+       substrate); the buffer sits inside the loop, so its DC shift is corrected by the loop.
+     - Open: the project row on the channel's baseline under the supply disturbance has no
+       bench yet (``baseline_supply`` in ``signoff/pending``).
+     - Not measured. Open.
    * - **R-2**: at ss_cold the OTA's tail leaves saturation above about 0.67 V of input common
-       mode, and the channel's summing nodes sit at 0.724 V there; the 1 MHz input-induced
-       shift reads 508 uV at 0.75 V.
+       mode, and the first cut's summing nodes sat at 0.724 V.
      - high
-     - None yet: the pseudo-resistors' drop still lifts the summing nodes (281 mV in ``pr`` at
-       ss_cold). The planned project row that runs the input case at the highest
-       summing-node level is not written.
-     - Open: ``emi_input`` runs at 0.5 V only (``signoff/pending``, row
-       ``pr_bench_common_mode``).
-     - ``emi_input`` 93.6 uV at ss_cold, at 0.5 V (CI). Open.
+     - The element's drop at ss_cold is 80 mV, so the summing nodes sit at 0.620 V.
+     - Project row ``shift_input_high``: bench ``emi_input_high``, the follower's input at
+       mid-rail plus 0.1 V, every corner.
+     - Input-induced shift 107.4 / 96.9 / 130.4 uV at that level (row 1000 uV), met.
    * - **R-3**: the buffer's gain of 0.962 to 0.972 puts the channel at 38.96 dB at ff,
-       70 C, 1.08 V, below the 39 dB row.
+       70 C, 1.08 V.
      - high
-     - None yet: the buffer sits outside the loop. Cf and the pseudo-resistor are to return
-       from the buffer's output.
-     - Open: bench ``ac`` at that crossing (outside the CI corners), and ``loop`` with the
-       break between ``out`` and ``fb``, once the buffer is inside the loop.
-     - Buffer outside the loop. ``gain`` 39.49 / 39.33 dB at tt / ff_hot (CI); the crossing is
-       not run. Open.
+     - Cf and the inverting pseudo-resistor return from the buffer's output ``out``.
+     - Rows ``gain``, ``loop_pm`` and ``function``; ``make crossings`` at ff, 70 C, 1.08 V.
+     - Gain 39.73 / 39.73 / 39.44 dB; at tt 0.27 dB under 40 dB, inside the 40 +- 0.3 dB target.
    * - **R-4**: a 100 mV step on ``elp`` keeps the output out of a 10 mV band for 3.1 s at tt;
        power-up recovery is not recorded.
      - medium
@@ -204,8 +201,8 @@ How to read it:
    * - **Case 2** (second review): the pseudo-resistor rectifies a disturbance on an electrode
        lead.
      - high
-     - None yet: a gate bias that tracks the node current is the direction (failure notes).
-       The project's own row ``pr_rectified`` (at most 700 uV, every corner) holds it.
+     - None: the bias-tracking element saturates, and a saturating element rectifies a 50 mV
+       sine; the plan puts this on the RF input filter of the leads, after the specification
+       is built. The project's own row ``pr_rectified`` (at most 700 uV, every corner) holds it.
      - Bench ``pr`` (``rect_shift_uv``) and row ``pr_rectified`` at every corner in CI.
-     - The diode-chain pseudo-resistor shifts its drop by 17303 / 20704 / 11212 uV with 50 mV
-       peak at 1 MHz (CI). Missed. Open, in ``signoff/pending``.
+     - 23893 / 30609 / 1320 uV with 50 mV peak at 1 MHz. Missed. Open, in ``signoff/pending``.

@@ -8,71 +8,74 @@ two-stage Miller OTA whose output device is NMOS, whose Cc and Rz return to the 
 first-stage output (nothing couples VDD into a high-impedance node), and whose PMOS input pair sits
 in its own n-well with the bodies on the tail.
 
-This is the first cut: every block as hand-written SPICE on the kit's transistors, with estimated
-wire loads, judged on the schematic. Nothing is drawn yet, and the Python model is not built.
+This is the second cut: every block as hand-written SPICE on the kit's transistors, with estimated
+wire loads, judged on the schematic. The buffer sits inside the loop, and the pseudo-resistors
+take their resistance from the reference through replicas. Nothing is drawn yet, and the Python
+model is not built.
 
 ## Block diagram
 
 ```
  elp --[electrode]--+-- Cin --+-- inp -----------+
-                    |         +-- Cf --- vref    |        vbp               vbn
-                    |         +-- PR --- vref   OTA -- vo_ota = vo_fb -- BUF -- out -- 2 pF
- eln --[electrode]--+-- Cin --+-- inm -----------+  nw--[n-well junction]  |
-                              +-- Cf --- vo_fb ------------------------------+
-                              +-- PR --- vo_fb ------------------------------+
- REF (beta multiplier, rhigh, DC start-up) -- vbp --> OTA tail and second-stage load
-                                           +- vbn --> buffer tail
- out - vref = (Cin / Cf) (v(elp) - v(eln)), Cin / Cf = 250 pF / 2.5 pF = 100 (40 dB)
+                    |         +-- Cf --- vref    |        vbp            vbn
+                    |         +-- PR --- vref   OTA -- vo -- BUF -- out = fb -- 2 pF
+ eln --[electrode]--+-- Cin --+-- inm -----------+  nw--[n-well junction]     |
+                              +-- Cf --- fb -----------------------------------+
+                              +-- PR --- fb -----------------------------------+
+ REF (beta multiplier, rhigh, DC start-up) -- vbp --> OTA tail and load, PR replica sources
+                                           +- vbn --> buffer tail, PR replica sinks
+ out - vref = (Cin / Cf) (v(elp) - v(eln)), Cin / Cf = 500 pF / 5 pF = 100 (40 dB)
 ```
 
 | cell (`cells/`) | what |
 |---|---|
-| `jujar_ref` | self-biased beta multiplier with an rhigh resistor and a DC-sensing start-up; unit current 201 nA at tt (schematic, `startup` bench in the CI run below) |
+| `jujar_ref` | self-biased beta multiplier with an rhigh resistor and a DC-sensing start-up; unit current 201 nA at tt |
 | `jujar_ota` | two-stage Miller OTA: PMOS pair (200 um / 2 um) in its own well on the tail, NMOS mirror, NMOS output device, Cc + Rz to the first-stage output, matched rppd gate resistors and gate-to-tail capacitors against the input-induced shift |
-| `jujar_buf` | five-transistor NMOS-input unity-gain buffer for the 2 pF sample load |
-| `jujar_pr` | MOS pseudo-resistor: two anti-parallel pairs of diode-connected PMOS in series |
-| `jujar_caps` | Cin (250 pF) and Cf (2.5 pF) of cap_cmim, one side of the channel |
+| `jujar_buf` | five-transistor NMOS-input unity-gain buffer for the 2 pF sample load, inside the loop |
+| `jujar_pr` | bias-tracking pseudo-resistor: an NMOS and a PMOS in series whose gates are referred to the low-impedance side by replicas fed from the reference; its well is on that side, so nothing on it sees VDD |
+| `jujar_caps` | Cin (200 units, 500 pF) and Cf (2 units, 5 pF) of cap_cmim, one side of the channel; 0.673 mm2 of MIM for both sides, 3.85 times the kit's recommended total (MIM.gR) |
 | `jujar_nwell` | the kit's ddnwpsub junction of the OTA's isolated well |
-| `jujar_channel_open`, `jujar_channel` | the level above (`cells/jujar_channel.spice`); the open form breaks the loop for the `loop` bench |
+| `jujar_channel_open`, `jujar_channel` | the level above (`cells/jujar_channel.spice`); the open form leaves `out` and `fb` apart for the `loop` bench |
 
 ## Results
 
-Every locked row of the specification at each corner, from the CI run of 2026-12-24 (`.ci/run`
-on a clean clone, SIGNOFF OPEN; `make test` 375 s wall). All figures are from the schematic
-(transistors with estimated wire loads); nothing is extracted yet, and the model is not built.
-"not measured" means the bench ran and stopped; the reason and the best figure of each open row
-stand in `signoff/pending`.
+Every locked row and every project row at each corner, from the CI run of 2026-12-25 (`.ci/run`
+on a clean clone with an empty HOME: SIGNOFF OPEN, 22 of 25 spec items met, planted fault caught,
+`make test` 540 s, 9 min 11 s wall, with `make crossings` running beside it). All figures are from
+the schematic (transistors with estimated wire loads); nothing is extracted yet, and the model is
+not built. The reason and the best figure of each open row stand in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| gain (dB, 100 Hz) | 39 to 41 | 39.49 | not measured (a) | 39.33 | open: ss_cold |
-| band_low (Hz) | at most 2 | 0.97 | not measured (a) | 19.9 | open: missed at ff_hot (b) |
-| band_high (Hz) | at least 2000 | 3748 | not measured (a) | 6909 | open: ss_cold |
-| noise (uVrms, 1 Hz to 1 kHz, input) | at most 8 | 6.35 | not measured (a) | 10.4 | open: missed at ff_hot (c) |
+| gain (dB, 100 Hz) | 39 to 41 | 39.73 | 39.73 | 39.44 | met |
+| band_low (Hz) | at most 2 | 1.92 | 0.94 | 14.5 | open: missed at ff_hot (a) |
+| band_high (Hz) | at least 2000 | 3802 | 2418 | 7185 | met |
+| noise (uVrms, 1 Hz to 1 kHz, input) | at most 8 | 5.47 | 5.38 | 6.62 | met |
 | supply_current (uA) | at most 5, tt only | 3.38 | | | met |
-| shift_supply_1meg / 10meg / 100meg / 1g (uV) | at most 1000 each | 3.57 / 0.90 / 0.56 / 0.47 | 2.23 / 1.91 / 1.02 / 0.90 | 3.96 / 0.32 / 0.26 / 0.24 | met |
-| shift_supply_mismatch (uV, 8 samples at tt) | at most 1000 | 2.92 to 3.78 | | | met |
-| shift_input_1meg / 10meg / 100meg / 1g (uV) | at most 1000 each | 111.5 / 14.9 / 1.12 / 0.78 | 93.6 / 15.4 / 1.23 / 0.96 | 132.9 / 14.1 / 0.32 / 2.38 | met |
-| shift_input_mismatch (uV, 8 samples at tt) | at most 1000 | 108.3 to 114.8 | | | met |
+| shift_supply_1meg / 10meg / 100meg / 1g (uV) | at most 1000 each | 1.97 / 0.32 / 0.14 / 0.10 | 1.26 / 0.74 / 0.29 / 0.26 | 2.18 / 0.10 / 0.03 / 0.04 | met (c) |
+| shift_supply_mismatch (uV, 8 samples at tt) | at most 1000 | 1.70 to 2.18 | | | met |
+| shift_input_1meg / 10meg / 100meg / 1g (uV) | at most 1000 each | 108.3 / 14.9 / 1.12 / 0.78 | 91.0 / 15.4 / 1.23 / 0.96 | 129.5 / 14.1 / 0.32 / 2.38 | met |
+| shift_input_mismatch (uV, 8 samples at tt) | at most 1000 | 106.6 to 111.5 | | | met |
 | follower_pm (deg) | at least 55 | 75.5 | 80.7 | 67.9 | met |
-| loop_pm (deg) | at least 55 | 91.5 | not measured (a) | 91.2 | open: ss_cold |
+| loop_pm (deg) | at least 55 | 90.3 | 90.5 | 89.4 | met |
 | buffer_pm (deg) | at least 55 | 81.2 | 83.1 | 79.0 | met |
-| startup (us) | 0 to 50 | 10.9 | 17.8 | 11.4 | met |
-| function_tt (dB, 40 Hz through the electrodes) | 39 to 41 | 39.54 | | | met |
-| function (dB) | 39 to 41 | 39.54 | not measured (a) | 38.27 | open: missed at ff_hot (b) |
+| startup (us) | 0 to 50 | 16.0 | 22.4 | 11.0 | met |
+| function_tt (dB, 40 Hz through the electrodes) | 39 to 41 | 39.83 | | | met |
+| function (dB) | 39 to 41 | 39.83 | 39.86 | 39.09 | met |
 | model_agreement (%) | at most 25 | | | | open: model not built |
-| psrr_large_signal (dB), stretch | at least 40 | 28.2 | 28.5 | 28.0 | missed, gates nothing |
-| shift_supply_100mv (uV), stretch | at most 1000, tt | 14.3 | | | met |
-| pr_rectified (uV), the project's own row | at most 700 | 17303 | 20704 | 11212 | open: missed (d) |
+| psrr_large_signal (dB), stretch | at least 40 | 30.7 | 30.8 | 30.6 | missed, gates nothing |
+| shift_supply_100mv (uV), stretch | at most 1000, tt | 7.86 | | | met, gates nothing |
+| offset_mismatch (mV, project, 8 samples at tt) | at most 50 | 8.7 to 28.1 | | | met |
+| shift_input_high (uV, project, input at mid-rail + 0.1 V) | at most 1000 | 107.4 | 96.9 | 130.4 | met |
+| pr_rectified (uV, project) | at most 700 | 23893 | 30609 | 1320 | open: missed (b) |
+| baseline_supply (project) | at most 1000 uV | | | | open: bench not built |
 
-(a) At ss_cold the channel's only DC state has the output 248 mV above the mid-rail reference,
-outside the benches' 100 mV liveness window, and ngspice's op does not reach it (design notes,
-section 3). (b) The pseudo-resistor's incremental resistance at the -55 pA summing-node current
-of ff_hot. (c) Shot noise of the input pair's gate current at the summing nodes. (d) Each diode
-of the pseudo-resistor rectifies a disturbance across it. (b), (c) and (d) are the summing-node
-budget of the design notes, section 1. Shifts below about 2 uV lie inside the movement that
-the resolution check (`make emi-resolution`, tmax halved and reltol 1e-5 at tt) allows: they
-say only that the shift is that small.
+(a) The input device's gate current at ff_hot (-18 to -27 pA) runs through the pseudo-resistor's
+PMOS side at about 1.7 GOhm; three levers are recorded in `doc/failures.md`. (b) A saturating
+element rectifies a 50 mV sine across it; the plan puts this on an RF filter on the leads, after
+the specification is built. (c) Shifts below about 2 uV lie inside the movement that the
+resolution check (`make emi-resolution`) allows: they say only that the shift is that small.
+The channel's output sits +20.5 / +44.1 / +19.4 mV from `vref` (tt / ss_cold / ff_hot).
 
 ## Commands
 
@@ -83,7 +86,8 @@ and `signoff` on PATH):
     .ci/run          # installs what the project uses, then `make test`: pytest, signoff run, the pending list
 
 `make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner; `make emi-resolution` runs the
-resolution check of the EMI shifts (design review DR-6) outside CI.
+resolution check of the EMI shifts outside CI; `make crossings` runs each block's shortest bench
+at the crossings of the corners (`crossings/crossings.toml`) outside CI, about 15 minutes.
 
 ## Sign-off
 

@@ -460,3 +460,26 @@ samples at tt (`signoff sim ac --corner tt --samples 8`): 8.7 to 28.1 mV (projec
 The input-induced shift of the follower with its input at mid-rail plus 0.1 V, above the highest
 summing-node level of any corner (ss_cold, 80 mV above mid-rail): 107.4 / 96.9 / 130.4 uV
 (`signoff sim emi_input_high`, project row 1000 uV).
+
+## 11. Crossings (`make crossings`, outside CI)
+
+`make crossings` runs `startup`, `follower`, `buffer`, `pr` and `ac` once at each corner of
+`crossings/crossings.toml` (schematic, `--samples 0`, 2026-12-25, on the present cells; the run
+that made this table was started before the last commits, which touched no cell). Passives stay
+with their MOS corner unless the name says otherwise. "not live" means the channel's op gave
+no DC state with the output within 50 mV of `vref`; "op failed" that ngspice reached none.
+
+| crossing | startup (us) | follower PM (deg) | buffer PM (deg) | ac: gain (dB) / f_L (Hz) / f_H (Hz) | pr_rectified (uV) |
+|---|---|---|---|---|---|
+| ff, 70 C, 1.08 V | 10.1 | 68.0 | 79.7 | 39.63 / 8.46 (missed) / 6507 | no figure (run not settled) |
+| ff, 0 C, 1.08 V | 14.7 | 73.3 | 79.5 | not live: output 482 mV below `vref` | 28999 |
+| ff, 0 C, 1.32 V | 12.4 | 72.1 | 78.7 | 39.71 / 7.23 (missed) / 5633 | 2560 |
+| ss, 70 C, 1.08 V | 18.5 | 77.2 | 83.3 | op failed | 20495 |
+| ss, 70 C, 1.32 V | 16.2 | 76.5 | 82.6 | 39.71 / 2.51 (missed) / 3104 | 14987 |
+| tt, 0 C, 1.08 V | 18.7 | 77.3 | 81.5 | not live | 16646 |
+
+The reference, the OTA follower and the buffer meet their rows at every crossing run. The
+channel does not: at ff, 0 C, 1.08 V the summing nodes rise 93 mV and the inverting side's
+element cannot carry its node's current, so the output rails; f_L misses wherever the node
+current is negative and large (ff, and ss at 70 C). These cases stand in `signoff/pending` under
+`crossings`, with the open `band_low`.
