@@ -51,7 +51,7 @@ signoff: $(VENV)/bin/python3
 	  esac; \
 	done
 
-# Design review DR-6, outside CI: each EMI bench at tt as in CI and again with tmax halved and
+# Resolution of the EMI shifts, outside CI: each EMI bench at tt as in CI and again with tmax halved and
 # reltol 1e-5 (emi_fine=1); every signed shift must move by under 5 % or 2 uV. Results are
 # recorded in doc/design_review.rst. About 8 minutes.
 RES := build/resolution
@@ -79,3 +79,4 @@ pending:
 
 clean:
 	rm -rf build
+

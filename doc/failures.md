@@ -247,3 +247,19 @@ tt / ss_cold / ff_hot; "op failed" means ngspice reached no DC state and the ben
 - **Also met:** after two op runs ngspice names the noise plots noise2 and noise3; the bench read
   `noise1`. The shot-noise figures of the old bench were dropped: with a copy of the element on
   the node the sensed current is no longer the gate's short-circuit noise.
+
+## Baseline under a supply disturbance: no resolved figure yet (open)
+- **What failed:** a bench for the project's row on the channel's baseline under 50 mV peak on VDD
+  (both pseudo-resistors held at the channel's levels, found by an op of a follower whose input is
+  held by a copy, the supply sine on the reference and the elements' replica sources, the buffer
+  as a follower with 7 pF) gave no settled figure. At tt, 1 MHz: +138 uV with 52 uV of drift
+  between two 50 us windows at 300 to 400 us; 10 MHz +62 uV, 47 uV of drift. A scratch run of
+  one element and the reference read +6.7 fA of rectified current over a 5 us window at 320 us
+  and +29.7 fA over 100 us windows from 400 us on, for the same case.
+- **Cause:** the rectified currents are femtoamperes, at the numerical floor of a reltol 1e-4
+  transient, and the element's inner node settles over hundreds of microseconds, so a 1 GHz run
+  long enough (about 4 million points) does not fit CI. The OTA's held inputs carry microamperes
+  of capacitive current at 1 MHz, so their gate current's rectified part cannot be read this way.
+- **Fix:** open. The row needs the resolution method of the EMI decks (tolerances tightened until
+  halving them moves the figure by under 5 %) and a settling time measured from a step, or the
+  model's second-order sum over the devices; it stands in `signoff/pending` as `baseline_supply`.
