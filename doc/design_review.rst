@@ -165,9 +165,10 @@ How to read it:
      - high
      - The pseudo-resistors' bodies and wells are off VDD (well on ``b``, NMOS body on the
        substrate); the buffer sits inside the loop, so its DC shift is corrected by the loop.
-     - Open: the project row on the channel's baseline under the supply disturbance has no
-       bench yet (``baseline_supply`` in ``signoff/pending``).
-     - Not measured. Open.
+     - Open: a bench for the project row on the channel's baseline under the supply
+       disturbance was tried and gave no resolved figure (failure notes, "Baseline under a
+       supply disturbance"); ``baseline_supply`` in ``signoff/pending``.
+     - Scratch figures of 0.1 to 1 mV at 1 MHz, tt, not resolved. Open.
    * - **R-2**: at ss_cold the OTA's tail leaves saturation above about 0.67 V of input common
        mode, and the first cut's summing nodes sat at 0.724 V.
      - high

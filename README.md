@@ -68,14 +68,16 @@ not built. The reason and the best figure of each open row stand in `signoff/pen
 | offset_mismatch (mV, project, 8 samples at tt) | at most 50 | 8.7 to 28.1 | | | met |
 | shift_input_high (uV, project, input at mid-rail + 0.1 V) | at most 1000 | 107.4 | 96.9 | 130.4 | met |
 | pr_rectified (uV, project) | at most 700 | 23893 | 30609 | 1320 | open: missed (b) |
-| baseline_supply (project) | at most 1000 uV | | | | open: bench not built |
+| baseline_supply (project, 50 mV on VDD) | at most 1000 uV | not resolved (d) | | | open: no row yet |
 
 (a) The input device's gate current at ff_hot (-18 to -27 pA) runs through the pseudo-resistor's
 PMOS side at about 1.7 GOhm; three levers are recorded in `doc/failures.md`. (b) A saturating
 element rectifies a 50 mV sine across it; the plan puts this on an RF filter on the leads, after
 the specification is built. (c) Shifts below about 2 uV lie inside the movement that the
 resolution check (`make emi-resolution`) allows: they say only that the shift is that small.
-The channel's output sits +20.5 / +44.1 / +19.4 mV from `vref` (tt / ss_cold / ff_hot).
+(d) The pseudo-resistors' rectified currents are femtoamperes, at the numerical floor of the
+benches; `doc/failures.md` records the attempt. The channel's output sits +20.5 / +44.1 / +19.4 mV
+from `vref` (tt / ss_cold / ff_hot).
 
 ## Commands
 

@@ -67,6 +67,8 @@ that no sizing of a diode-type PR meets band_low at ff_hot with this input devic
 other PR structures are in the failures notes (section "Pseudo-resistor").
 
 ## 2. OTA (`cells/jujar_ota.spice`)
+
+The OTA is unchanged since; the EMI figures of the present design are in the README's table.
 Two-stage Miller OTA: PMOS pair (200 um / 2 um, 20 fingers) in its own n-well with the bodies on
 the tail (`nw`), NMOS mirror load (7 um / 32 um), NMOS output device (1.6 um / 1 um) with a PMOS
 load from `vbp`, Cc (cap_cmim, 6.15 pF at tt) and Rz (rhigh, 156 kOhm at tt) in series from
@@ -92,7 +94,7 @@ two. With the new sizing the channel at tt reads gain 39.49 dB, f_L 0.97 Hz, f_H
 (`signoff sim ac`), noise 6.35 uVrms (`noise`), supply current 3.38 uA (`idd`), loop PM 91.5 deg
 (`loop`; 91.2 at ff_hot); the CI run's figures are in the README.
 
-## 3. Channel at tt
+## 3. Channel at tt, first cut
 With the first OTA sizing, `signoff sim ac / noise / idd / loop / channel --corner tt`: gain
 39.52 dB at 100 Hz, f_L 0.91 Hz, f_H 4.58 kHz, noise 6.57 uVrms, supply current 2.58 uA, loop PM
 90.8 deg, transient gain at 40 Hz through the electrode model 39.56 dB. With the present OTA see
@@ -231,9 +233,11 @@ What each bench and fixture does, for you to read beside its deck. Figures are f
 schematic, with the run that made them.
 
 ### Follower fixture (`benches/fixtures/ota_follower.spice`)
-The OTA as a unity-gain follower at 0.5 V with a 1 pF cap_cmim load (25.8 um square at about
-1.5 fF/um2), with the channel's reference, the same `jujar_nwell` junction on the OTA's well as in
-the channel, and the buffer's tail (2 unit NMOS) on `vbn` as its real load. Used by the
+The OTA as a unity-gain follower at 0.5 V (parameter `vin_dc`) with a 1 pF cap_cmim load (25.8 um
+square at about 1.5 fF/um2), with the channel's reference, the same `jujar_nwell` junction on the
+OTA's well as in the channel, and the channel's other bias loads: 7 unit NMOS gates on `vbn` (the
+buffer's tail and the pseudo-resistors' replica sinks) and 6 unit PMOS gates on `vbp` beside the
+OTA (the replica sources). The control script reads the input level from node `level`. Used by the
 `follower`, `split` and EMI benches.
 
 - Parameters, which the including deck may override after the `.include`: `dvdd`, the peak of the
@@ -361,9 +365,10 @@ It prints:
   steady leakage current that would otherwise read as settled.
 - `settle_us`: the later of the two; the reference must settle from either initial state.
 
-Load: a stand-in for the channel's bias devices, 13 unit PMOS gates on `vbp` (the OTA's tail, 5,
-and second-stage load, 8) plus the refsense unit PMOS, 14 in all; 3 unit NMOS gates on `vbn` (the
-buffer's tail). Parameters (`signoff sim ... --at NAME=VALUE`): `ramp_us`, the supply ramp time
+Load: a stand-in for the channel's bias devices, 19 unit PMOS gates on `vbp` (the OTA's tail, 5,
+its second-stage load, 8, and the gate area of the two pseudo-resistors' replica sources, 6) plus
+the refsense unit PMOS; 7 unit NMOS gates on `vbn` (the buffer's tail, 2, and the gate area of
+the two replica sinks, 5). Start-up with this load: 16.0 / 22.4 / 11.0 us (CI of 2026-12-25). Parameters (`signoff sim ... --at NAME=VALUE`): `ramp_us`, the supply ramp time
 (default 10); `dead_nodeset`, 1 to put a `.nodeset` on the dead state (`vbp` at {vdd}, `vbn` at 0)
 before the op, to show that the op leaves it (default 0).
 

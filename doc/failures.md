@@ -219,6 +219,11 @@ tt / ss_cold / ff_hot; "op failed" means ngspice reached no DC state and the ben
   side's saturation, where it is about 1.7 GOhm. Its slope there (300 pA/V) makes any drain
   bias that differs between the two input devices move the output by several times the
   difference.
+- **Also tried, for the crossings:** a lower saturation current on the non-inverting side only
+  (its replica source 140 um and 200 um long in place of 100 um), so that node self-corrects first
+  and the inverting side keeps a margin: ff, 0 C, 1.08 V became live (f_L 0.97 Hz), but ss_cold
+  lost its op (140 um) or rose to 0.691 V with the output 137 mV off (200 um), and f_L at tt rose
+  to 2.13 and 2.38 Hz. Not kept.
 - **Fix:** open. What is left is a drain bias that follows the gate for both input devices alike
   (the first-stage output and the mirror diode held to the same level) and sits near the null at
   ff_hot; the row stands in `signoff/pending` with its best figure.
