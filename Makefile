@@ -53,11 +53,11 @@ signoff: $(VENV)/bin/python3
 
 # Resolution of the EMI shifts, outside CI: each EMI bench at tt as in CI and again with tmax halved and
 # reltol 1e-5 (emi_fine=1); every signed shift must move by under 5 % or 2 uV. Results are
-# recorded in doc/design_review.rst. About 8 minutes.
+# recorded in doc/design_review.rst. About 12 minutes.
 RES := build/resolution
 emi-resolution: $(VENV)/bin/python3
 	@rm -rf $(RES); mkdir -p $(RES)
-	@set -e; status=0; for pair in emi_supply:supply emi_input:input; do \
+	@set -e; status=0; for pair in emi_supply:supply emi_input:input emi_input_high:input; do \
 	  bench=$${pair%%:*}; case=$${pair##*:}; \
 	  $(SIGNOFF) sim signoff/jujar.toml $$bench --corner tt --samples 0 -j 1 --out $(RES)/base_$$bench > $(RES)/base_$$bench.log 2>&1; \
 	  $(SIGNOFF) sim signoff/jujar.toml $$bench --corner tt --samples 0 -j 1 --at emi_fine=1 --out $(RES)/fine_$$bench > $(RES)/fine_$$bench.log 2>&1; \

@@ -21,37 +21,10 @@ vwmin wmin refsense_lo dc 0
 vwmax wmax refsense_hi dc 0
 
 .control
-op
-let iref_na = i(vrefsense) * 1e9
-let vout_dc_v = v(out)
-let vref_dc_v = v(vref)
-let vinp_dc_v = v(xdut.xch.inp)
-let vinm_dc_v = v(xdut.xch.inm)
-let vout_offset_mv = abs(vout_dc_v - vref_dc_v) * 1e3
-let vsum_split_mv = abs(vinp_dc_v - vinm_dc_v) * 1e3
-echo "iref_na = $&iref_na"
-echo "vout_dc_v = $&vout_dc_v"
-echo "vinp_dc_v = $&vinp_dc_v"
-echo "vinm_dc_v = $&vinm_dc_v"
-echo "vout_offset_mv = $&vout_offset_mv"
-echo "vsum_split_mv = $&vsum_split_mv"
-* liveness; ngspice's short transient fallback leaves the TOhm nodes apart
-if iref_na < v(wmin)
-  echo "dead: the reference current is below its window"
-  quit 1
-end
-if iref_na > v(wmax)
-  echo "out of window: the reference current is above its window"
-  quit 1
-end
-if vout_offset_mv > 50
-  echo "not live: the output is more than 50 mV from the mid-rail reference"
-  quit 1
-end
-if vsum_split_mv > 10
-  echo "not live: the summing nodes are more than 10 mV apart"
-  quit 1
-end
+* summing nodes, then the shared op and liveness
+set sum_p = xdut.xch.inp
+set sum_m = xdut.xch.inm
+.include fixtures/channel_live.spice
 noise v(out) vsp dec 20 1 1k
 setplot noise2
 let noise_uvrms = inoise_total * 1e6

@@ -443,7 +443,9 @@ Cf and the inverting pseudo-resistor return from the buffer's output `out`, so t
 the buffer's gain error; `jujar_channel_open` leaves `out` and `fb` apart for the `loop` bench,
 which breaks the loop there with the 2 pF load on `out`. The channel benches judge liveness from a
 converged op: reference current in its window, output within 50 mV of `vref`, summing nodes
-within 10 mV of each other. Options `itl1=2000 srcsteps=100` (failure notes).
+within 10 mV of each other. The five channel decks (`ac`, `noise`, `idd`, `loop`, `channel`) share
+that op and liveness in `benches/fixtures/channel_live.spice`, included in their `.control` after
+they name the summing nodes (`sum_p`, `sum_m`). Options `itl1=2000 srcsteps=100` (failure notes).
 
 `signoff sim ac noise loop idd channel --corner C` (schematic, 2026-12-25):
 
