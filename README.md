@@ -79,7 +79,7 @@ resolution check (`make emi-resolution`) allows: they say only that the shift is
 benches; `doc/failures.md` records the attempt. The channel's output sits +20.5 / +44.1 / +19.4 mV
 from `vref` (tt / ss_cold / ff_hot). At the crossings of the corners (`make crossings`, outside CI)
 the reference, follower and buffer meet their rows everywhere, while the channel stops at four
-of the eleven crossings and misses band_low at five (design notes, section 11).
+of the eleven crossings and misses band_low at six (design notes, section 11).
 
 ## Commands
 

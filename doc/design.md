@@ -484,9 +484,16 @@ no DC state with the output within 50 mV of `vref`; "op failed" that ngspice rea
 | ss, 70 C, 1.08 V | 18.5 | 77.2 | 83.3 | op failed | 20495 |
 | ss, 70 C, 1.32 V | 16.2 | 76.5 | 82.6 | 39.71 / 2.51 (missed) / 3104 | 14987 |
 | tt, 0 C, 1.08 V | 18.7 | 77.3 | 81.5 | not live | 16646 |
+| tt, 0 C, 1.32 V | 16.3 | 76.6 | 80.7 | 39.76 / 2.84 (missed) / 3653 | 25068 |
+| ss with bcs passives, 0 C, 1.08 V | 19.9 | 72.4 | 80.0 | op failed | 27576 |
+| ff with wcs passives, 70 C, 1.32 V | 11.7 | 76.6 | 82.1 | 39.22 / 20.6 (missed) / 3417 | 1086 |
+| tt with wcs passives, 27 C, 1.2 V | 17.1 | 78.9 | 82.6 | 39.71 / 2.31 (missed) / 2721 | 21922 |
+| tt with bcs passives, 27 C, 1.2 V | 14.9 | 70.6 | 79.5 | 39.76 / 1.22 / 5785 | 25958 |
 
-The reference, the OTA follower and the buffer meet their rows at every crossing run. The
-channel does not: at ff, 0 C, 1.08 V the summing nodes rise 93 mV and the inverting side's
-element cannot carry its node's current, so the output rails; f_L misses wherever the node
-current is negative and large (ff, and ss at 70 C). These cases stand in `signoff/pending` under
+The reference, the OTA follower and the buffer meet their rows at every crossing. The channel
+does not: it stops at four crossings (at ff, 0 C, 1.08 V the summing nodes rise 93 mV and the
+inverting side's element cannot carry its node's current, so the output rails; the others end
+with no DC state), and f_L misses at six, where the node current is negative and large (ff, ss
+at 70 C) or where the element's saturation current sits far above the node current (tt at 0 C
+1.32 V, tt with wcs passives). The whole run took 20 minutes on 2 cores beside a CI run. These cases stand in `signoff/pending` under
 `crossings`, with the open `band_low`.
