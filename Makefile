@@ -3,6 +3,7 @@
 #   make test           pytest, then `signoff run` whole on each configuration in signoff/
 #   make sim BENCH=ac CORNER=ss_cold    one bench at one corner while designing
 #   make crossings      each block's shortest bench at every crossing of the corners; build/crossings
+#   make phase          the baseline bench's phase copies of the channel, after a cell changes
 # signoff is a tool this project needs (it is on PATH); only a last line of SIGNOFF PASS is signed off.
 
 VENV := $(CURDIR)/build/venv
@@ -13,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: channel sim test pytest signoff pending clean emi-resolution crossings
+.PHONY: channel sim test pytest signoff pending clean emi-resolution crossings phase
 
 # numpy, scipy and pytest from PyPI in a virtual environment of the build folder; its python3
 # comes first on PATH, so signoff's post scripts (python3 -m jujar...) import them too.
@@ -72,6 +73,11 @@ emi-resolution: $(VENV)/bin/python3
 # exits non-zero after the last crossing if any run failed or any row was missed.
 crossings: $(VENV)/bin/python3
 	@sh crossings/run.sh
+
+# Phase copies of the channel (benches/fixtures/phase*.spice), generated from the cells; a test
+# fails while they differ from what this makes.
+phase:
+	$(PYTHON) -m jujar.phasenet --channel
 
 pending:
 	@echo "== signoff/pending: rows not met and parts not built"

@@ -165,10 +165,13 @@ How to read it:
      - high
      - The pseudo-resistors' bodies and wells are off VDD (well on ``b``, NMOS body on the
        substrate); the buffer sits inside the loop, so its DC shift is corrected by the loop.
-     - Open: a bench for the project row on the channel's baseline under the supply
-       disturbance was tried and gave no resolved figure (failure notes, "Baseline under a
-       supply disturbance"); ``baseline_supply`` in ``signoff/pending``.
-     - Scratch figures of 0.1 to 1 mV at 1 MHz, tt, not resolved. Open.
+     - Project row ``baseline_supply``: bench ``baseline``, the channel's output shift from
+       every device's mean current at 1, 10, 100 MHz and 1 GHz, solved through the channel
+       near DC, every corner (design notes, section 12). The input pair stands apart: its
+       channel's share is the ``shift_supply_*`` rows, its gate current's share is below the
+       kit model's resolution (estimated at about 1.5 uV; ``baseline_supply_pair`` in
+       ``signoff/pending``).
+     - 43.1 / 143.3 / 27.3 uV (tt / ss_cold / ff_hot; row 1000 uV), floor 0.04 to 0.28 uV, met.
    * - **R-2**: at ss_cold the OTA's tail leaves saturation above about 0.67 V of input common
        mode, and the first cut's summing nodes sat at 0.724 V.
      - high

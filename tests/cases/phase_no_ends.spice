@@ -1,0 +1,3 @@
+* Cell without its end
+.subckt open a b
+r1 a b 1k

@@ -68,15 +68,17 @@ not built. The reason and the best figure of each open row stand in `signoff/pen
 | offset_mismatch (mV, project, 8 samples at tt) | at most 50 | 8.7 to 28.1 | | | met |
 | shift_input_high (uV, project, input at mid-rail + 0.1 V) | at most 1000 | 107.4 | 96.9 | 130.4 | met |
 | pr_rectified (uV, project) | at most 700 | 23893 | 30609 | 1320 | open: missed (b) |
-| baseline_supply (project, 50 mV on VDD) | at most 1000 uV | not resolved (d) | | | open: no row yet |
+| baseline_supply (uV, project, 50 mV on VDD, 1 MHz to 1 GHz) | at most 1000 | 43.1 | 143.3 | 27.3 | met (d) |
 
 (a) The input device's gate current at ff_hot (-18 to -27 pA) runs through the pseudo-resistor's
 PMOS side at about 1.7 GOhm; three levers are recorded in `doc/failures.md`. (b) A saturating
 element rectifies a 50 mV sine across it; the plan puts this on an RF filter on the leads, after
 the specification is built. (c) Shifts below about 2 uV lie inside the movement that the
 resolution check (`make emi-resolution`) allows: they say only that the shift is that small.
-(d) The pseudo-resistors' rectified currents are femtoamperes, at the numerical floor of the
-benches; `doc/failures.md` records the attempt. The channel's output sits +20.5 / +44.1 / +19.4 mV
+(d) From the phase-averaged network of the channel (design notes, section 12), floor 0.04 to
+0.28 uV; the input pair stands apart, its channel's share being the `shift_supply_*` rows and its
+gate current's share, below the kit model's resolution, estimated at about 1.5 uV
+(`baseline_supply_pair` in `signoff/pending`). The channel's output sits +20.5 / +44.1 / +19.4 mV
 from `vref` (tt / ss_cold / ff_hot). At the crossings of the corners (`make crossings`, outside CI)
 the reference, follower and buffer meet their rows everywhere, while the channel stops at four
 of the eleven crossings and misses band_low at six (design notes, section 11).
@@ -91,7 +93,8 @@ and `signoff` on PATH):
 
 `make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner; `make emi-resolution` runs the
 resolution check of the EMI shifts outside CI; `make crossings` runs each block's shortest bench
-at the crossings of the corners (`crossings/crossings.toml`) outside CI, about 15 minutes.
+at the crossings of the corners (`crossings/crossings.toml`) outside CI, about 15 minutes;
+`make phase` remakes the baseline bench's phase copies of the channel after a cell changes.
 
 ## Sign-off
 

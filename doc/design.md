@@ -392,6 +392,11 @@ before the op, to show that the op leaves it (default 0).
   printed for two runs of one EMI bench (design review DR-6): every signed shift must agree
   within 5 % or 2 uV. It prints one line a frequency and exits non-zero when a shift moved too
   far, or when a file is missing, garbled or lacks a shift the other has.
+- `python3 -m jujar.phasenet --channel` (`make phase`) writes the baseline bench's phase copies
+  of the channel from the cells (section 12). It flattens the cells into ngspice's flat names and
+  fails on a cell it cannot read: a missing file or `.ends`, an element kind it does not handle,
+  a node count that does not match the ports, fewer than three phases, an unknown element to
+  leave apart. Its tests run ngspice on a diode rectifier with a closed-form answer.
 - Tests (`tests/`): signals and run folders with known answers, each tight enough to catch a
   factor of 2, a swapped sign or a swapped edge; uneven grids where a function claims not to care;
   worst-picks in both orders; a shift that has not settled and a dead circuit (EMI); missing and
@@ -497,3 +502,54 @@ with no DC state), and f_L misses at six, where the node current is negative and
 at 70 C) or where the element's saturation current sits far above the node current (tt at 0 C
 1.32 V, tt with wcs passives). The whole run took 20 minutes on 2 cores beside a CI run. These cases stand in `signoff/pending` under
 `crossings`, with the open `band_low`.
+
+## 12. Baseline under a supply disturbance (`benches/baseline.sp`)
+
+The channel's output DC shift with 50 mV peak on VDD (behind 50 ohm, no decoupling) at 1, 10,
+100 MHz and 1 GHz. Its rectified currents are femtoamperes on nodes that settle over seconds, so no
+transient fits CI (failure notes, "Baseline under a supply disturbance"). The bench solves the mean
+of the node currents over a period instead:
+
+- In periodic steady state every charge returns to its value after a period, so a node's mean
+  current is the mean of its devices' static currents. With each node's voltage its DC level
+  plus its fundamental (the phasor from an ac of the channel), that mean is the average over
+  eight phases of the period, exact for terms up to the seventh order.
+- `jujar.phasenet` flattens the channel from the cells into one subcircuit with every node a
+  port, and writes eight copies of it (copy k on each node's level plus phase k of its phasor,
+  through a B source from a common node) and eight rest copies; `make phase` remakes them, and a
+  test fails while the committed copies differ from the cells.
+- Every common node is held at the channel's op. One op gives each node's held current in the
+  disturbed copies less the rest copies; divided by eight, that is the node's rectified current.
+  Those currents go back into the channel as sources, and an ac at 1 nHz (Cin is 3e17 ohm there)
+  solves their shift through the channel's own linearisation at its op, loop included.
+- Linear elements (the kit's resistors and capacitors) stay out of the copies: their mean current
+  is their rest current. The input pair stands apart: the kit model's gate current steps by
+  5.68e-14 A at its size, and one step on a 31 to 76 GOhm summing node is 2 to 4 mV. Its
+  channel's share of the shift is the follower's `shift_supply_*` rows (1.97 / 1.26 / 2.18 uV
+  at 1 MHz, tt / ss_cold / ff_hot). Its gate current's share: a fit of the gate current against
+  the drain voltage at ss_cold over +-100 mV gives a second derivative of -1.5e-11 (xp1) and
+  -2.3e-11 A/V^2 (xp2), and with the drain-to-gate swings of the channel's ac (0.2 to 2.0 mV) a
+  rectified gate current under 0.02 fA, about 1.5 uV at the output; the curvature spans about
+  one step of the quantised current, so this is an order of magnitude (scratch runs, schematic).
+- The deck also runs each frequency at a thousandth of the amplitude, which rectifies a
+  millionth: what that prints is the numerical floor (`floor_uv`). Above 50 uV, 5 % of the row,
+  the deck prints no `shift_max_uv` and the row fails.
+
+The method is tested on a diode rectifier whose mean current is known in closed form (Bessel
+function I0): 764.421 uV from the bench's own control script against 764.4209 uV computed
+(`tests/test_phasenet.py`, both orders of two frequencies, and the diode turned round for the
+sign).
+
+`signoff sim signoff/jujar.toml baseline --corner C` (schematic, 2026-12-25), signed shifts in uV:
+
+| frequency | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 MHz | -30.76 | +143.32 | +26.16 |
+| 10 MHz | -43.08 | +21.27 | +27.31 |
+| 100 MHz | -21.40 | -20.49 | +16.73 |
+| 1 GHz | -23.23 | -24.40 | +15.24 |
+| largest (row 1000 uV) | 43.08 | 143.32 | 27.31 |
+| floor | 0.092 | 0.276 | 0.040 |
+
+With sixteen phases in place of eight (a scratch run of the same bench) every shift moved by
+0.5 uV or less. Each corner takes 45 s (ff_hot) to 3 min (ss_cold) with three running at once.

@@ -253,7 +253,7 @@ tt / ss_cold / ff_hot; "op failed" means ngspice reached no DC state and the ben
   `noise1`. The shot-noise figures of the old bench were dropped: with a copy of the element on
   the node the sensed current is no longer the gate's short-circuit noise.
 
-## Baseline under a supply disturbance: no resolved figure yet (open)
+## Baseline under a supply disturbance: transients gave no resolved figure (fixed by a phase-averaged network)
 - **What failed:** a bench for the project's row on the channel's baseline under 50 mV peak on VDD
   (both pseudo-resistors held at the channel's levels, found by an op of a follower whose input is
   held by a copy, the supply sine on the reference and the elements' replica sources, the buffer
@@ -263,8 +263,27 @@ tt / ss_cold / ff_hot; "op failed" means ngspice reached no DC state and the ben
   and +29.7 fA over 100 us windows from 400 us on, for the same case.
 - **Cause:** the rectified currents are femtoamperes, at the numerical floor of a reltol 1e-4
   transient, and the element's inner node settles over hundreds of microseconds, so a 1 GHz run
-  long enough (about 4 million points) does not fit CI. The OTA's held inputs carry microamperes
-  of capacitive current at 1 MHz, so their gate current's rectified part cannot be read this way.
-- **Fix:** open. The row needs the resolution method of the EMI decks (tolerances tightened until
-  halving them moves the figure by under 5 %) and a settling time measured from a step, or the
-  model's second-order sum over the devices; it stands in `signoff/pending` as `baseline_supply`.
+  long enough (about 4 million points) does not fit CI.
+- **Fix:** `benches/baseline.sp` solves the mean of the node currents over a period directly
+  (design notes, section 12). Three steps on the way failed and are kept here:
+  1. Eight copies with free common nodes, solved by one op beside the channel: the copies at zero
+     amplitude sat 1.81 mV from the channel's own op at `out` (1.15 mV at the summing nodes),
+     because abstol 1e-12 A leaves a GOhm node's voltage free by millivolts; with abstol 1e-15
+     to 1e-17 neither op converged (gmin and source stepping failed). Fix: every common node is
+     held at the channel's op and only the held currents are read; their shift is solved by the
+     channel's own linearisation near DC (an ac at 1 nHz with the currents injected).
+  2. The held currents at rest were kept from one op to the next as six-digit strings; the
+     rounding of the pair's gate resistors' currents (held nodes a millivolt apart) put +318 uV
+     at tt in one run and -1311 uV in the next. Fix: rest copies held beside the disturbed copies
+     in the same op, so each difference is taken in one plot at full precision; the linear
+     resistors and capacitors stay out of the copies.
+  3. With everything else exact, a run at a millionth of the rectified power (1 uV amplitude)
+     still printed -754 to -904 uV at tt: the copies' differences at the OTA's input gates stepped
+     by 57 fA. A scratch sweep of one input device (PMOS 200u/2u, 20 fingers) in 10 nV steps of its
+     gate showed its gate current moving only in steps of 5.68e-14 A (2^-44): the kit model's
+     gate current is quantised there, and on the 31 to 76 GOhm summing nodes one step is about
+     2 to 4 mV. Fix: the input pair stands apart from the copies. Its channel's share of the
+     shift is the follower's `shift_supply_*` rows (transient through 50 ohm, where the quantum
+     does not count); its gate current's share lies below the kit model's resolution and is
+     estimated in the design notes, section 12.
+
