@@ -40,8 +40,8 @@ model is not built.
 ## Results
 
 Every locked row and every project row at each corner, from the CI run of 2026-12-25 (`.ci/run`
-on a clean clone with an empty HOME: SIGNOFF OPEN, 22 of 25 spec items met, planted fault caught,
-`make test` 540 s, 9 min 11 s wall, with `make crossings` running beside it). All figures are from
+on a clean clone with an empty HOME: SIGNOFF OPEN, 23 of 26 spec items met, planted fault caught,
+`make test` 536 s, 9 min 10 s wall). All figures are from
 the schematic (transistors with estimated wire loads); nothing is extracted yet, and the model is
 not built. The reason and the best figure of each open row stand in `signoff/pending`.
 
