@@ -86,9 +86,11 @@ How to read it:
        shifts are printed; shifts are listed ``as_printed``.
      - ``tests/test_measure.py`` (uneven grids); ``make emi-resolution`` outside CI (tmax
        halved, reltol 1e-5, at tt).
-     - ``make emi-resolution`` with the present OTA (7.8 min): every signed shift within its
-       allowance. Supply case by at most 0.19 uV; input case 3.41 uV at 1 MHz (-111.5 to
-       -114.9, allowance 5.57 uV), 0.71 uV at 10 MHz, 1.13 uV at 100 MHz, 0.33 uV at 1 GHz.
+     - ``make emi-resolution`` on the present cells (2026-12-25, schematic, about 13 min): every
+       signed shift within its allowance. Supply case by at most 0.10 uV; input case 3.29 uV at
+       1 MHz (-108.3 to -111.6, allowance 5.42 uV), 0.71 uV at 10 MHz, 1.13 uV at 100 MHz,
+       0.33 uV at 1 GHz; input case at mid-rail plus 0.1 V 3.26 uV at 1 MHz (-107.4 to -110.7,
+       allowance 5.37 uV), 0.77, 0.77 and 0.27 uV above.
    * - **DR-7**: the averaging window starts before the reference loop's slow tail has settled,
        so the shift reads low.
      - high
