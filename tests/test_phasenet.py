@@ -104,7 +104,7 @@ def expected_shift_uv(forward, vb, amp, freq):
     return 1e6 * np.linalg.solve(g, inj)[1]
 
 
-def run_rect(tmp_path, case, vb, amp, freqs, floor_max=1):
+def run_rect(tmp_path, case, vb, amp, freqs, floor_max=1, moved=None, expect_rc=0):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     tmp_path.mkdir(exist_ok=True)
@@ -120,7 +120,8 @@ def run_rect(tmp_path, case, vb, amp, freqs, floor_max=1):
         "xdut src n rect\n"
         ".control\n"
         "op\n"
-        f"set phamp = {amp}\n"
+        + (f"alter vsrc dc = {moved}\n" if moved is not None else "")
+        + f"set phamp = {amp}\n"
         "set phsource = vsrc\n"
         "set phout = n\n"
         f"set phfloor_max = {floor_max}\n"
@@ -135,7 +136,9 @@ def run_rect(tmp_path, case, vb, amp, freqs, floor_max=1):
         name, sep, value = line.partition(" = ")
         if sep and name.startswith(("shift_", "floor_")):
             figures[name.strip()] = float(value)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    assert run.returncode == expect_rc, run.stdout[-2000:] + run.stderr[-2000:]
+    if expect_rc:
+        assert "left the held state: no figures" in run.stdout
     return figures
 
 
@@ -173,3 +176,10 @@ def test_the_baseline_benchs_copies_match_the_cells(tmp_path):
         committed = ROOT / "benches" / "fixtures" / made.name
         assert made.read_text() == committed.read_text(), \
             f"{committed.name} is out of date with the cells: run make phase"
+
+
+def test_an_op_away_from_the_held_state_gives_no_figure(tmp_path):
+    # the source moves after the op that the copies were held at
+    figures = run_rect(tmp_path, "phase_rect_forward.spice", 0.52, 0.01, (1e5,), moved=0.6,
+                       expect_rc=1)
+    assert figures == {}
