@@ -16,11 +16,11 @@ xn1 d1 d1 vss vss sg13_lv_nmos w=7u l=32u ng=7
 xn2 o1 d1 vss vss sg13_lv_nmos w=7u l=32u ng=7
 * output device: short L for gm2 per unit of gate load
 xn3 out o1 vss vss sg13_lv_nmos w=1.6u l=1u ng=2
-* output load: 8 units
+* output load: 8 units, the second stage's bias
 xpl out vbp vdd vdd sg13_lv_pmos w=32u l=4u ng=8
-* Miller capacitor
+* Miller capacitor: about 6 pF, with gm1 the follower's unity-gain frequency
 xcc out xz cap_cmim w=64u l=64u
-* nulling resistor: rhigh, so Rz gm2 tracks the reference
+* nulling resistor: several 1/gm2, zero in the left half-plane; rhigh, so Rz gm2 tracks the reference
 xrz xz o1 vss rhigh w=0.5u l=48u
 * wire load: first-stage output
 xcw1 o1 vss cparasitic c=20f

@@ -1,6 +1,7 @@
 * jujar_pr: bias-tracking pseudo-resistor
 .subckt jujar_pr a b vbp vbn vdd vss
 * element: NMOS saturates for a above b, PMOS for a below b; both gates referred to b
+* long L: a saturation current near the node's pA, for GOhm there
 xmn a gn m vss sg13_lv_nmos w=0.15u l=280u ng=1
 xmp m gp b b sg13_lv_pmos w=0.15u l=200u ng=1
 * replicas on b: 50 fingers of the element's width at short L, so I_s barely moves over corners

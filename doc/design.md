@@ -76,9 +76,9 @@ load from `vbp`, Cc (cap_cmim, 6.15 pF at tt) and Rz (rhigh, 156 kOhm at tt) in 
 input-induced shift (design review DR-3): matched rppd gate resistors of 25.6 kOhm and
 gate-to-tail cap_cmim capacitors of 8.23 pF a side, so that the tail follows the gates at
 1 MHz and above (the error falls as c / 2C, c the tail's capacitance to ground). The device
-comments in the cell give each size's reason and the run behind it.
+comments in the cell give each size's reason; the runs behind them are here.
 
-| figure (signoff sim follower / split / emi_input) | tt | ss_cold | ff_hot |
+| figure (signoff sim follower / split / emi_input, schematic, the runs that sized the OTA, before the follower fixture carried the pseudo-resistors' bias loads; the present figures are in the README) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | follower PM (deg), row follower_pm >= 55 | 75.5 | 80.7 | 67.9 |
 | follower UGF (kHz) | 439 | 330 | 608 |
@@ -90,7 +90,7 @@ comments in the cell give each size's reason and the run behind it.
 The first sizing (tail 3 units, 75 kOhm gate resistors, no gate-to-tail capacitors) read
 follower PM 76.2 / 83.5 / 65.0 deg and shifts at 1 MHz of 906 / 1209 / 760 uV (tt / ss_cold /
 ff_hot), missing shift_input_1meg at ss_cold; the failures notes give the path between the
-two. With the new sizing the channel at tt reads gain 39.49 dB, f_L 0.97 Hz, f_H 3748 Hz
+two. With the new sizing the first-cut channel (buffer outside the loop) at tt read gain 39.49 dB, f_L 0.97 Hz, f_H 3748 Hz
 (`signoff sim ac`), noise 6.35 uVrms (`noise`), supply current 3.38 uA (`idd`), loop PM 91.5 deg
 (`loop`; 91.2 at ff_hot); the CI run's figures are in the README.
 
