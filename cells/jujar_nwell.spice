@@ -1,6 +1,5 @@
 * jujar_nwell: isolated well junction of the OTA
 .subckt jujar_nwell nw vss
-* estimate of the drawn pair's well until the OTA is drawn
-.param wellw=64u welll=30u
-xd nw vss ddnwpsub w=wellw l=welll
+* the input pair's drawn well (layout/jujar_ota.py)
+xd nw vss ddnwpsub w=65.23u l=31.38u
 .ends jujar_nwell

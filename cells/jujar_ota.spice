@@ -22,8 +22,4 @@ xpl out vbp vdd vdd sg13_lv_pmos w=32u l=4u ng=8
 xcc out xz cap_cmim w=64u l=64u
 * nulling resistor: several 1/gm2, zero in the left half-plane; rhigh, so Rz gm2 tracks the reference
 xrz xz o1 vss rhigh w=0.5u l=48u
-* wire load: first-stage output
-xcw1 o1 vss cparasitic c=20f
-* wire load: output
-xcw2 out vss cparasitic c=20f
 .ends jujar_ota

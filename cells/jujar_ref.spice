@@ -16,10 +16,4 @@ xmpu3 su vbn su2 vdd sg13_lv_pmos w=0.15u l=40u ng=1
 xmnsd su vbn vss vss sg13_lv_nmos w=1u l=4u ng=1
 * injector from vbp into vbn; negative V_GS once live
 xmns1 vbp su vbn vss sg13_lv_nmos w=0.5u l=1u ng=1
-* wire load: vbp route
-xcw_vbp vbp vss cparasitic c=10f
-* wire load: vbn route
-xcw_vbn vbn vss cparasitic c=10f
-* wire load: resistor head node
-xcw_vr vr vss cparasitic c=5f
 .ends jujar_ref
