@@ -3,7 +3,9 @@
 #   make test           pytest, then `signoff run` whole on each configuration in signoff/
 #   make sim BENCH=ac CORNER=ss_cold    one bench at one corner while designing
 #   make crossings      each block's shortest bench at every crossing of the corners; build/crossings
-#   make phase          the baseline bench's phase copies of the channel, after a cell changes
+#   make layout         the drawn blocks' GDS into build/gds (KLayout scripts in layout/)
+#   make merged         the OTA's extracted netlist with its fingers merged, which the benches simulate
+#   make rules          the project's own measure of two kit rules (LU.b, wide-line space) on them
 # signoff is a tool this project needs (it is on PATH); only a last line of SIGNOFF PASS is signed off.
 
 VENV := $(CURDIR)/build/venv
@@ -14,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: channel sim test pytest signoff pending clean emi-resolution crossings phase
+.PHONY: channel sim test pytest signoff pending clean emi-resolution crossings layout merged rules
 
 # numpy, scipy and pytest from PyPI in a virtual environment of the build folder; its python3
 # comes first on PATH, so signoff's post scripts (python3 -m jujar...) import them too.
@@ -23,22 +25,22 @@ $(VENV)/bin/python3: .ci/requirements.txt
 	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check -r .ci/requirements.txt
 	touch $@
 
-channel: $(VENV)/bin/python3
+channel: $(VENV)/bin/python3 layout merged
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/jujar.toml channel --corner tt > build/channel_tt.log 2>&1; status=$$?; cat build/channel_tt.log; exit $$status
 	@grep -E "gain_db" build/channel_tt.log
 
-sim: $(VENV)/bin/python3
+sim: $(VENV)/bin/python3 layout merged
 	$(SIGNOFF) sim signoff/jujar.toml $(BENCH) --corner $(CORNER)
 
-test: pytest signoff pending
+test: pytest rules signoff pending
 
 pytest: $(VENV)/bin/python3
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration runs whole; the verdict is the last line of its log. PASS and OPEN (every
 # failure listed in signoff/pending) let CI go on; FAIL, ERROR or no verdict stop it.
-signoff: $(VENV)/bin/python3
+signoff: $(VENV)/bin/python3 layout merged
 	@mkdir -p build
 	@set -e; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -56,7 +58,7 @@ signoff: $(VENV)/bin/python3
 # reltol 1e-5 (emi_fine=1); every signed shift must move by under 5 % or 2 uV. Results are
 # recorded in doc/design_review.rst. About 12 minutes.
 RES := build/resolution
-emi-resolution: $(VENV)/bin/python3
+emi-resolution: $(VENV)/bin/python3 layout merged
 	@rm -rf $(RES); mkdir -p $(RES)
 	@set -e; status=0; for pair in emi_supply:supply emi_input:input emi_input_high:input; do \
 	  bench=$${pair%%:*}; case=$${pair##*:}; \
@@ -71,13 +73,35 @@ emi-resolution: $(VENV)/bin/python3
 # Outside CI: startup, follower, buffer, pr and ac once at each corner of crossings/crossings.toml
 # (process, supply, temperature and passives crossed), two runs at a time. Prints one table and
 # exits non-zero after the last crossing if any run failed or any row was missed.
-crossings: $(VENV)/bin/python3
+crossings: $(VENV)/bin/python3 layout merged
 	@sh crossings/run.sh
 
-# Phase copies of the channel (benches/fixtures/phase*.spice), generated from the cells; a test
-# fails while they differ from what this makes.
-phase:
-	$(PYTHON) -m jujar.phasenet --channel
+# Drawn blocks: each script places the kit's PCells, so KLayout needs the kit's macros.
+DRAWN := jujar_ref jujar_ota
+GDS := $(DRAWN:%=build/gds/%.gds)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	@echo "== layout $*"
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $<
+	@test -s $@
+
+# The OTA's extracted netlist with its fingers as whole devices (jujar.fingers): the kit model's
+# gate current, evaluated finger by finger on the TOhm summing nodes, keeps ngspice's op from
+# converging. The benches simulate this netlist (the `extracted` key of the configurations).
+MERGED := build/merged/jujar_ota.spice
+merged: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds cells/%.spice jujar/fingers.py
+	@mkdir -p build/merged
+	@echo "== extract $*"
+	$(SIGNOFF) extract -D merged= signoff/ota.toml $*
+	$(PYTHON) -m jujar.fingers build/extracted/$*.spice $@
+
+rules: $(VENV)/bin/python3 layout
+	$(PYTHON) layout/rules.py $(GDS)
 
 pending:
 	@echo "== signoff/pending: rows not met and parts not built"

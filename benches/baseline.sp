@@ -8,7 +8,7 @@ JUJAR channel baseline under a supply disturbance
 .include ../cells/jujar_channel.spice
 .include fixtures/electrode.spice
 .include fixtures/refsense.spice
-* phase copies of the channel and their rest copies, made from the cells (make phase)
+* phase copies of the channel and their rest copies, made at each run by jujar.baseline
 .include fixtures/phase.spice
 
 * supply EMF peak

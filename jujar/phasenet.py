@@ -153,27 +153,82 @@ def phases(count):
             for k in range(count)]
 
 
-def network(elements, count, cell, linear=(), apart=()):
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+AREAS = ("as", "ad", "ps", "pd")
+
+
+def number(text):
+    """A SPICE number: 1.9p, 20.68u, 1.28895m (milli), 2meg."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise NetlistError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def merged(lines):
+    """Parallel instances of one model and size on the same nodes as one with m.
+
+    The instances differ only in their junction areas and perimeters, to which the model's
+    currents are proportional, so one instance with m = N and the mean areas carries their sum.
+    An instance whose nodes are all one node carries nothing and is dropped.
+    """
+    groups = {}
+    for label, local, model, params in lines:
+        if len(set(local)) == 1 and label[0] == "x":
+            continue
+        fixed = tuple(sorted(p for p in params if p.split("=")[0].lower() not in AREAS + ("m",)))
+        key = (tuple(local), model, fixed) if label[0] == "x" else (label,)
+        groups.setdefault(key, []).append((label, local, model, params))
+    out = []
+    for group in groups.values():
+        label, local, model, params = group[0]
+        if len(group) == 1:
+            out.append(" ".join([label] + list(local) + [model] + params))
+            continue
+        values = {}
+        mult = 0.0
+        for _, _, _, ps in group:
+            given = {p.split("=")[0].lower(): p.split("=", 1)[1] for p in ps}
+            m = number(given.get("m", "1"))
+            mult += m
+            for key in AREAS:
+                values[key] = values.get(key, 0.0) + m * number(given.get(key, "0"))
+        fixed = [p for p in params if p.split("=")[0].lower() not in AREAS + ("m",)]
+        areas = [f"{key}={values[key] / mult:.6g}" for key in AREAS if values[key] > 0]
+        out.append(" ".join([label] + list(local) + [model] + fixed + areas + [f"m={mult:g}"]))
+    return out
+
+
+def network(elements, count, cell, linear=(), apart=(), kinds=(), merge=False):
     """The averaged network: the flat cell, its copies on held common nodes, and the injections.
 
     Over a period of a periodic steady state every charge returns, so a node's mean current is
     the mean of the static currents alone: copy k sits at the DC level plus phase k of the phasor.
 
-    Elements whose model is in linear stay out of the copies: a linear element's mean current is
-    its current at rest, which cancels between the held runs. Elements named in apart (flat names)
-    stay out too; their rectified currents are left to another bench.
+    Elements whose model is in linear, or whose kind letter is in kinds (r, c: an extracted
+    netlist's plain elements), stay out of the copies: a linear element's mean current is its
+    current at rest, which cancels between the held runs. Elements named in apart (flat names)
+    stay out too; their rectified currents are left to another bench. With merge, parallel
+    instances are one (merged).
     """
     nodes = flat_nodes(elements)
     index = {n: i for i, n in enumerate(nodes)}
     out = [f".subckt {cell} " + " ".join(f"n{i}" for i in range(len(nodes)))]
+    kept = []
     for name, element_nodes, model, params in elements:
-        if model in linear or name in apart:
+        if model in linear or name in apart or name.split(".")[-1][0] in kinds:
             continue
-        local = " ".join("0" if n == "0" else f"n{index[n]}" for n in element_nodes)
+        local = ["0" if n == "0" else f"n{index[n]}" for n in element_nodes]
         label = name.replace(".", "_")
         if name.split(".")[-1][0] != "x":
             label = name.split(".")[-1][0] + "_" + label
-        out.append(" ".join([label, local, model] + params))
+        kept.append((label, local, model, params))
+    if merge:
+        out += merged(kept)
+    else:
+        out += [" ".join([label] + local + [model] + params) for label, local, model, params in kept]
     out.append(f".ends {cell}")
     out.append("* common nodes, held at the circuit's levels, and their copies at rest")
     for i, n in enumerate(nodes):
@@ -214,7 +269,11 @@ def fragments(nodes, count):
     return {step: ["* " + lines[0]] + lines[1:] for step, lines in steps.items()}
 
 
-def generate(paths, top_line, count, cell, linear=(), apart=()):
+def generate(paths, top_line, count, cell, linear=(), apart=(), kinds=(), gates=(), merge=False):
+    """The network and its fragments for top_line over the cells in paths.
+
+    Instances whose second node (a MOS gate) is in gates (flat node names) join apart.
+    """
     subckts = {}
     for path in paths:
         try:
@@ -231,66 +290,78 @@ def generate(paths, top_line, count, cell, linear=(), apart=()):
     unknown = [a for a in apart if a not in [e[0] for e in elements]]
     if unknown:
         raise NetlistError(f"no element {unknown[0]} to leave apart")
-    net, nodes = network(elements, count, cell, linear, apart)
+    for gate in gates:
+        on_gate = [e[0] for e in elements if e[0].split(".")[-1][0] == "x" and e[1][1:2] == [gate]]
+        if not on_gate:
+            raise NetlistError(f"no instance with its gate on {gate} to leave apart")
+        apart = tuple(apart) + tuple(on_gate)
+    net, nodes = network(elements, count, cell, linear, apart, kinds, merge)
     return net, fragments(nodes, count), nodes, elements
 
 
 HEADER = "* {title} (generated by python3 -m jujar.phasenet; do not edit)"
 
-# The baseline bench's copies: `python3 -m jujar.phasenet --channel` (make phase)
+# The baseline bench's copies of the channel, from the cells as simulated (jujar.baseline)
 CHANNEL = {
-    "prefix": "benches/fixtures/phase",
     "count": 8,
     "cell": "jujar_channel_flat",
     "top": "xdut elp eln vref out vdd 0 jujar_channel",
-    "cells": ["cells/jujar_ref.spice", "cells/jujar_ota.spice", "cells/jujar_buf.spice",
-              "cells/jujar_pr.spice", "cells/jujar_caps.spice", "cells/jujar_nwell.spice",
-              "cells/jujar_channel.spice"],
-    "linear": ["rppd", "rhigh", "cap_cmim", "cparasitic"],
+    "linear": ("rppd", "rhigh", "cap_cmim", "cparasitic"),
+    "kinds": ("r", "c"),
     # gate current quantised at 57 fA per device by the kit's model, on GOhm nodes
-    "apart": ["xdut.xch.xota.xp1", "xdut.xch.xota.xp2"],
+    "gates": ("xdut.xch.xota.g1", "xdut.xch.xota.g2"),
+    # an extracted block comes finger by finger
+    "merge": True,
 }
 
 
-def channel_argv(root=".", prefix=None):
-    c = CHANNEL
-    return (["phasenet", f"--linear={','.join(c['linear'])}", f"--apart={','.join(c['apart'])}",
-             prefix or f"{root}/{c['prefix']}", str(c["count"]), c["cell"], c["top"]]
-            + [f"{root}/{cell}" for cell in c["cells"]])
-
-
-def main(argv):
-    argv = list(argv)
-    if argv[1:] == ["--channel"]:
-        argv = channel_argv()
-    options = {"--linear": (), "--apart": ()}
-    while len(argv) > 1 and argv[1].split("=")[0] in options:
-        key, _, value = argv.pop(1).partition("=")
-        options[key] = tuple(m.lower() for m in value.split(",") if m)
-    linear, apart = options["--linear"], options["--apart"]
-    if len(argv) < 6:
-        print("usage: python3 -m jujar.phasenet [--linear=MODEL,...] [--apart=ELEMENT,...] PREFIX PHASES CELL"
-              " 'xTOP nodes... subckt' CELLS.spice...", file=sys.stderr)
-        return 2
-    prefix, count, cell, top_line, paths = argv[1], argv[2], argv[3], argv[4], argv[5:]
-    try:
-        net, steps, nodes, elements = generate(paths, top_line, int(count), cell, linear, apart)
-    except (NetlistError, ValueError) as error:
-        print(f"phasenet: {error}", file=sys.stderr)
-        return 1
-    sources = " ".join(path.split("/")[-1] for path in paths)
+def write(prefix, paths, top_line, count, cell, linear=(), apart=(), kinds=(), gates=(),
+          merge=False):
+    """Write PREFIX.spice and PREFIX_STEP.spice; returns their paths and a summary line."""
+    net, steps, nodes, elements = generate(paths, top_line, count, cell, linear, apart, kinds, gates,
+                                           merge)
+    sources = " ".join(str(path).split("/")[-1] for path in paths)
     written = [f"{prefix}.spice"]
-    with open(f"{prefix}.spice", "w") as f:
+    with open(written[0], "w") as f:
         f.write(HEADER.format(title="Phase copies") + "\n")
-        f.write(f"* from {sources}; top: {top_line}; linear, left out: {' '.join(linear) or 'none'}\n")
-        f.write(f"* apart, left out: {' '.join(apart) or 'none'}\n")
+        f.write(f"* from {sources}; top: {top_line}\n")
+        f.write(f"* linear, left out: models {' '.join(linear) or 'none'}, kinds {' '.join(kinds) or 'none'}\n")
+        f.write(f"* apart, left out: {' '.join(apart) or 'none'}; gates on {' '.join(gates) or 'none'}\n")
+        f.write(f"* parallel instances merged: {'yes' if merge else 'no'}\n")
         f.write("\n".join(net) + "\n")
     for step, lines in steps.items():
         written.append(f"{prefix}_{step}.spice")
         with open(written[-1], "w") as f:
             f.write(HEADER.format(title=f"Phase step {step}") + "\n")
             f.write("\n".join(lines) + "\n")
-    print(f"phasenet: {len(elements)} elements, {len(nodes)} nodes, {count} copies -> {', '.join(written)}")
+    kept = sum(1 for line in net[1:net.index(f".ends {cell}")])
+    summary = (f"phasenet: {len(elements)} elements, {kept} in the copies, {len(nodes)} nodes, "
+               f"{count} copies -> {', '.join(written)}")
+    return written, summary
+
+
+OPTIONS = ("--linear", "--apart", "--kinds", "--gates")
+
+
+def main(argv):
+    argv = list(argv)
+    options = {key: () for key in OPTIONS}
+    while len(argv) > 1 and argv[1].split("=")[0] in options:
+        key, _, value = argv.pop(1).partition("=")
+        options[key] = tuple(m.lower() for m in value.split(",") if m)
+    if len(argv) < 6:
+        print("usage: python3 -m jujar.phasenet [--linear=MODEL,...] [--apart=ELEMENT,...]"
+              " [--kinds=LETTER,...] [--gates=NODE,...] PREFIX PHASES CELL"
+              " 'xTOP nodes... subckt' CELLS.spice...", file=sys.stderr)
+        return 2
+    prefix, count, cell, top_line, paths = argv[1], argv[2], argv[3], argv[4], argv[5:]
+    try:
+        _, summary = write(prefix, paths, top_line, int(count), cell, options["--linear"],
+                           options["--apart"], options["--kinds"], options["--gates"])
+    except (NetlistError, ValueError) as error:
+        print(f"phasenet: {error}", file=sys.stderr)
+        return 1
+    print(summary)
     return 0
 
 

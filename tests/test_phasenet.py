@@ -170,12 +170,44 @@ def test_the_floor_is_printed_and_a_shift_near_it_is_not(tmp_path):
     assert "shift_max_uv" not in figures and "shift_0_signed_uv" in figures
 
 
-def test_the_baseline_benchs_copies_match_the_cells(tmp_path):
-    assert p.main(p.channel_argv(str(ROOT), str(tmp_path / "phase"))) == 0
-    for made in sorted(tmp_path.glob("phase*.spice")):
-        committed = ROOT / "benches" / "fixtures" / made.name
-        assert made.read_text() == committed.read_text(), \
-            f"{committed.name} is out of date with the cells: run make phase"
+def test_plain_elements_by_kind_and_instances_by_gate_stay_out(tmp_path):
+    net, _, nodes, _ = p.generate([str(CASES / "phase_nested.spice")], "xdut in 0 outer", 4,
+                                  "f", kinds=("r", "c"), gates=("in",))
+    body = net[1:net.index(".ends f")]
+    # xj.xm has its gate on in; xi.xm (gate on ground) stays in the copies
+    assert [line.split()[0] for line in body] == ["xdut_xi_xm"]
+    assert nodes == ["in", "xdut.xi.mid", "xdut.xj.mid"]
+    with pytest.raises(p.NetlistError, match="no instance with its gate on xdut.xi.mid"):
+        p.generate([str(CASES / "phase_nested.spice")], "xdut in 0 outer", 4, "f",
+                   gates=("xdut.xi.mid",))
+
+
+def test_parallel_fingers_merge_into_one_with_their_summed_areas():
+    net, _, _, _ = p.generate([str(CASES / "phase_parallel.spice")], "xdut a b par", 4, "f",
+                              merge=True)
+    body = net[1:net.index(".ends f")]
+    # x1 + x2 + two of x3: m = 4, areas the mean; the dummy x4 carries nothing
+    assert body[0].split()[:5] == ["xdut_x1", "n0", "n1", "0", "0"]
+    fields = dict(w.split("=") for w in body[0].split()[6:])
+    assert float(fields["m"]) == 4
+    assert float(fields["as"]) == pytest.approx(0.3e-12)
+    assert float(fields["ad"]) == pytest.approx(0.3e-12)
+    assert float(fields["ps"]) == pytest.approx(2e-6)
+    assert float(fields["pd"]) == pytest.approx(2e-6)
+    assert [line.split()[0] for line in body] == ["xdut_x1", "xdut_x5", "xdut_x6"]
+    # unmerged, every instance but none dropped
+    net, _, _, _ = p.generate([str(CASES / "phase_parallel.spice")], "xdut a b par", 4, "f")
+    assert len(net[1:net.index(".ends f")]) == 6
+
+
+def test_spice_numbers_read_their_suffixes():
+    assert p.number("1.28895m") == pytest.approx(1.28895e-3)     # milli, not mega
+    assert p.number("2meg") == pytest.approx(2e6)
+    assert p.number("20.68u") == pytest.approx(20.68e-6)
+    assert p.number("0.24427n") == pytest.approx(0.24427e-9)
+    assert p.number("1e-12") == pytest.approx(1e-12)
+    with pytest.raises(p.NetlistError, match="not a number"):
+        p.number("ad")
 
 
 def test_an_op_away_from_the_held_state_gives_no_figure(tmp_path):

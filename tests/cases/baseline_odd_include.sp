@@ -1,0 +1,3 @@
+odd include case
+.include /elsewhere/models.lib
+.end
