@@ -17,8 +17,10 @@ How to read it:
   2026-12-25 at tt / ss_cold / ff_hot; the others give the CI run of 2026-12-24.
 - "signoff sim B" is ``signoff sim signoff/jujar.toml B`` at the corner named.
 - Corners are written tt / ss_cold / ff_hot.
-- Every figure is from the schematic: transistors on the kit's models with estimated wire loads.
-  Nothing is extracted yet, and the Python model is not built.
+- Every figure in this table is from the schematic: transistors on the kit's models with
+  estimated wire loads, from the runs named above, before the OTA and the reference were drawn.
+  The README's results table gives the present figures, on the extracted OTA and reference, and
+  says which row moved. The Python model is not built.
 - "open" means that nothing fixes or covers the finding yet. Every open row of the
   specification stands in ``signoff/pending`` with its best figure.
 - "design notes" is ``doc/design.md``; "failure notes" is ``doc/failures.md``.
@@ -46,7 +48,9 @@ How to read it:
        low.
      - high
      - One fixture, ``benches/fixtures/ota_follower.spice``, holds ``jujar_ref``, ``jujar_ota``
-       and ``jujar_nwell`` (the channel's cell and size).
+       and ``jujar_nwell`` (the channel's cell and size). Magic extracts no well capacitance, so
+       ``jujar_nwell`` carries the drawn pair well's size, 65.23 um x 31.38 um (design notes,
+       section 13).
      - Benches ``follower``, ``split`` and the three EMI benches use the fixture; ``pr`` hangs
        the same ``jujar_nwell`` on its own OTA.
      - Done: every follower figure is taken with the well junction on the tail.

@@ -8,10 +8,10 @@ two-stage Miller OTA whose output device is NMOS, whose Cc and Rz return to the 
 first-stage output (nothing couples VDD into a high-impedance node), and whose PMOS input pair sits
 in its own n-well with the bodies on the tail.
 
-This is the second cut: every block as hand-written SPICE on the kit's transistors, with estimated
-wire loads, judged on the schematic. The buffer sits inside the loop, and the pseudo-resistors
-take their resistance from the reference through replicas. Nothing is drawn yet, and the Python
-model is not built.
+This is the third cut: every block as hand-written SPICE on the kit's transistors, with the OTA
+and the bias reference drawn in KLayout from the kit's PCells, extracted (capacitance only) and
+put back into every bench of the channel and of the follower. The buffer, the pseudo-resistors
+and the capacitor arrays are simulated as schematics. The Python model is not built.
 
 ## Block diagram
 
@@ -85,7 +85,7 @@ of the eleven crossings and misses band_low at six (design notes, section 11).
 
 ## Commands
 
-Two commands set up a fresh machine (Debian with ngspice, the IHP SG13G2 kit under `$PDK_ROOT`,
+Two commands set up a fresh machine (Debian with ngspice, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`,
 and `signoff` on PATH):
 
     make channel     # the whole channel at the typical corner: 1 mV, 40 Hz through the electrodes; prints its gain
@@ -93,14 +93,36 @@ and `signoff` on PATH):
 
 `make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner; `make emi-resolution` runs the
 resolution check of the EMI shifts outside CI; `make crossings` runs each block's shortest bench
-at the crossings of the corners (`crossings/crossings.toml`) outside CI, about 15 minutes;
-`make phase` remakes the baseline bench's phase copies of the channel after a cell changes.
+at the crossings of the corners (`crossings/crossings.toml`) outside CI, about 15 minutes.
+`make layout` builds the drawn blocks' GDS into `build/gds/` (KLayout, with the kit's PCells),
+`make merged` extracts the OTA and merges its parallel fingers into the netlist that the benches
+simulate, and `make rules` measures two of the kit's layout rules on the GDS; `make test` runs
+all three.
+
+## Layout
+
+| block | script | area | picture |
+|---|---|---|---|
+| `jujar_ota` | `layout/jujar_ota.py` | 319.3 um x 81.8 um | `layout/jujar_ota.png` |
+| `jujar_ref` | `layout/jujar_ref.py` | 57.3 um x 24.7 um | `layout/jujar_ref.png` |
+
+![OTA layout](layout/jujar_ota.png)
+
+![Reference layout](layout/jujar_ref.png)
+
+Each script places the kit's SG13_dev PCells one at a time and wires them by hand-written
+coordinates; the GDS is built, never committed. The PNG beside each script is made by
+`klayout -zz -rd png=1 -r layout/CELL.py`, with `KLAYOUT_PATH` set to the kit's `libs.tech/klayout`.
+The OTA's input pair is common-centroid (ABBA over BAAB, with dummies) in one n-well tied to `nw`;
+the reference's 1 : 8 pair is one row with the unit in the middle. Design notes, section 13.
 
 ## Sign-off
 
 `signoff` is a tool this project needs: `make test` runs `signoff run` whole on each
-configuration in `signoff/` (now `signoff/jujar.toml`, which includes the specification's locked
-rows and corners, `signoff/jujar.limits.toml`). Only a last line of SIGNOFF PASS is signed off. A
+configuration in `signoff/`: `signoff/jujar.toml` (the channel, kind models, which includes the
+specification's locked rows and corners, `signoff/jujar.limits.toml`), and `signoff/ota.toml` and
+`signoff/ref.toml` (the drawn blocks, kind analog: the kit's DRC, LVS, the extraction, and one row
+each on the same three corners). Only a last line of SIGNOFF PASS is signed off. A
 last line of SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one
 list of unmet figures and parts not built, which CI prints; CI fails on SIGNOFF FAIL or ERROR.
 

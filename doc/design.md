@@ -1,8 +1,8 @@
 # JUJAR design notes
 
-How the first cut of the channel was sized, with the runs that made each number. All figures
-are from the schematic (transistors, the kit's models, estimated wire loads) unless a line says
-otherwise; nothing here is from an extracted layout, and the Python model is not built yet.
+How the channel was sized, with the runs that made each number. Sections 1 to 12 give figures
+from the schematic (transistors, the kit's models, estimated wire loads) unless a line says
+otherwise; section 13 gives the drawn blocks. The Python model is not built yet.
 "signoff sim BENCH --corner C" stands for
 `PATH=build/venv/bin:$PATH signoff sim signoff/jujar.toml BENCH --corner C` in the project root.
 
@@ -392,11 +392,16 @@ before the op, to show that the op leaves it (default 0).
   printed for two runs of one EMI bench (design review DR-6): every signed shift must agree
   within 5 % or 2 uV. It prints one line a frequency and exits non-zero when a shift moved too
   far, or when a file is missing, garbled or lacks a shift the other has.
-- `python3 -m jujar.phasenet --channel` (`make phase`) writes the baseline bench's phase copies
-  of the channel from the cells (section 12). It flattens the cells into ngspice's flat names and
-  fails on a cell it cannot read: a missing file or `.ends`, an element kind it does not handle,
-  a node count that does not match the ports, fewer than three phases, an unknown element to
-  leave apart. Its tests run ngspice on a diode rectifier with a closed-form answer.
+- `jujar.phasenet` writes the baseline bench's phase copies of the channel (section 12). It
+  flattens the cells into ngspice's flat names and fails on a cell it cannot read: a missing
+  file or `.ends`, an element kind it does not handle, a node count that does not match the
+  ports, fewer than three phases, an unknown element or gate node to leave apart. Its tests run
+  ngspice on a diode rectifier with a closed-form answer. `python3 -m jujar.baseline` is the
+  command bench that makes the copies from the netlists the sign-off simulates and runs
+  `benches/baseline.sp` on them.
+- `python3 -m jujar.fingers EXTRACTED OUT` merges the parallel fingers of an extracted netlist
+  into whole devices (section 13); `layout/rules.py` measures two of the kit's layout rules on
+  the drawn blocks (section 13).
 - Tests (`tests/`): signals and run folders with known answers, each tight enough to catch a
   factor of 2, a swapped sign or a swapped edge; uneven grids where a function claims not to care;
   worst-picks in both orders; a shift that has not settled and a dead circuit (EMI); missing and
@@ -514,16 +519,27 @@ of the node currents over a period instead:
   current is the mean of its devices' static currents. With each node's voltage its DC level
   plus its fundamental (the phasor from an ac of the channel), that mean is the average over
   eight phases of the period, exact for terms up to the seventh order.
-- `jujar.phasenet` flattens the channel from the cells into one subcircuit with every node a
-  port, and writes eight copies of it (copy k on each node's level plus phase k of its phasor,
-  through a B source from a common node) and eight rest copies; `make phase` remakes them, and a
-  test fails while the committed copies differ from the cells.
+- `jujar.phasenet` flattens the channel into one subcircuit with every node a port, and writes
+  eight copies of it (copy k on each node's level plus phase k of its phasor, through a B source
+  from a common node) and eight rest copies. The bench is a command (`python3 -m jujar.baseline`)
+  that makes the copies at each run from the netlists that the sign-off simulates: the extracted
+  reference and OTA (section 13) and the other cells' schematics. Parallel instances of one size
+  on the same nodes are one instance with m in the copies, their junction areas the mean; an
+  instance with all its nodes on one net (a dummy) is left out, and so are the extracted
+  netlist's plain resistors and capacitors.
+- Every op of the network runs Newton's method (2000 tries) and then gmin stepping: the
+  channel alone always needs gmin stepping (0.2 s), and with the copies beside it each iteration
+  costs all sixteen, so a corner takes about three minutes (186 / 192 / 183 s at tt / ss_cold /
+  ff_hot, scratch runs one at a time). Cutting the first try to 100 iterations, or seeding every
+  op with the channel's op (`.nodeset`), was faster at some corners and failed at others
+  (failure notes).
 - Every common node is held at the channel's op. One op gives each node's held current in the
   disturbed copies less the rest copies; divided by eight, that is the node's rectified current.
   Those currents go back into the channel as sources, and an ac at 1 nHz (Cin is 3e17 ohm there)
   solves their shift through the channel's own linearisation at its op, loop included.
 - Linear elements (the kit's resistors and capacitors) stay out of the copies: their mean current
-  is their rest current. The input pair stands apart: the kit model's gate current steps by
+  is their rest current. The input pair stands apart (every instance with its gate on `g1` or
+  `g2` of the OTA): the kit model's gate current steps by
   5.68e-14 A at its size, and one step on a 31 to 76 GOhm summing node is 2 to 4 mV. Its
   channel's share of the shift is the follower's `shift_supply_*` rows (1.97 / 1.26 / 2.18 uV
   at 1 MHz, tt / ss_cold / ff_hot). Its gate current's share: a fit of the gate current against
@@ -540,7 +556,9 @@ function I0): 764.421 uV from the bench's own control script against 764.4209 uV
 (`tests/test_phasenet.py`, both orders of two frequencies, and the diode turned round for the
 sign).
 
-`signoff sim signoff/jujar.toml baseline --corner C` (schematic, 2026-12-25), signed shifts in uV:
+`signoff sim signoff/jujar.toml baseline --corner C` (schematic with estimated wire loads, before
+the blocks were drawn, 2026-12-25), signed shifts in uV; the README gives the present figures,
+on the extracted blocks:
 
 | frequency | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -553,3 +571,74 @@ sign).
 
 With sixteen phases in place of eight (a scratch run of the same bench) every shift moved by
 0.5 uV or less. Each corner takes 45 s (ff_hot) to 3 min (ss_cold) with three running at once.
+
+## 13. Drawn core (`layout/`)
+
+The OTA and the reference are drawn; the buffer, the pseudo-resistors and the capacitor arrays
+are not, and the benches simulate their schematics. Each drawn block is one KLayout script that
+places the kit's SG13_dev PCells one at a time and wires them by hand-written coordinates.
+`make layout` writes `build/gds/jujar_ota.gds` and `build/gds/jujar_ref.gds`; the PNG beside each
+script is made by `klayout -zz -rd png=1 -r layout/CELL.py` (with KLAYOUT_PATH set to the kit's
+`libs.tech/klayout`). `signoff/ota.toml` and `signoff/ref.toml` hold the kit's DRC, LVS against
+the cell and a capacitance-only extraction, with one row each (follower_pm, startup);
+`signoff/jujar.toml` gives both blocks their layout, so every bench of the channel and of the
+follower simulates their extracted netlists. Their estimated wire loads are gone from the cells.
+
+### OTA (`layout/jujar_ota.py`), 319.3 um x 81.8 um, 26,103 um2
+- Input pair: each device is four units of 50 um / 2 um (5 fingers), in two rows ABBA over BAAB
+  with a dummy at each row end, all in one n-well tied to `nw` by its ntap ring. The bottom row
+  is mirrored and shifted by half a finger pitch so that both rows' drains reach the `o1` and
+  `d1` buses between the rows without crossing. The well is 65.23 um x 31.38 um; `jujar_nwell`
+  takes that size (it had been estimated at 64 um x 30 um).
+- Mirror: fourteen units of 1 um / 32 um interleaved ABBA..., one gate strip; tail and output
+  load: thirteen units of 4 um / 4 um (LTLLTLTLTLLTL) in one well on `vdd`.
+- Gate resistors and gate-to-tail capacitors (74 um x 74 um each) are mirror images about the
+  pair's axis; the output device, Rz and Cc (64 um x 64 um) sit right of `xcx2`; a ptap guard
+  ring on `vss` runs round the block.
+- Extracted coupling that is not symmetric: `g2` to `o1` 2.08 fF against 0.83 fF from `g1` to
+  `d1`, and `g2` to `nw` 61.0 fF against 59.4 fF from `g1`, because Rz and the `o1` route run
+  about 3 um from `xcx2`'s bottom plate. Against the 8.2 pF gate-to-tail capacitors that is about
+  2e-4; the EMI rows run on this netlist.
+- Wiring capacitance 526.7 fF (the sign-off's pex figure).
+
+### Reference (`layout/jujar_ref.py`), 57.3 um x 24.7 um, 1,415 um2
+- The 1 : 8 NMOS pair as one row D B4 A B4 D (B4 a four-finger half of `mn2`, A the unit
+  `mn1`, D a dummy with all terminals on `vss`); the PMOS mirror above `mn1`, sharing its source;
+  the three-device start-up stack in the same well.
+- `rdeg` as ten straight rhigh segments of 22.6 um in series, at 0.8 um pitch so that their
+  implant and block layers merge. The schematic's single device of l = 22 um with b = 9 bends
+  models about 226.1 um of length (each bend adds about 0.68 um); ten segments of 22.6 um are
+  226 um, and the extracted resistance is about 0.4 % above the schematic's.
+- Magic leaves each rhigh segment's body as a floating net of 1.6 to 2.5 fF; the sign-off ties
+  each to ground through 1e15 ohm.
+- Wiring capacitance 70.8 fF.
+
+### The extracted OTA is simulated with its fingers merged
+Magic extracts every finger as its own device: the pair becomes forty instances of 10 um / 2 um.
+The kit model's gate current is quantised per instance (section 12), and with forty instances on
+the TOhm summing nodes ngspice's op did not converge: in a scratch run of the baseline deck at tt
+the op on the extracted OTA failed with gmin and source stepping, and with the schematic OTA it
+converged in 0.44 s; forty instances as one device of m = 20 also converged (1.6 s). `make merged`
+therefore runs `signoff extract` and `python3 -m jujar.fingers`, which joins parallel fingers
+(same model, gate, body, length and finger width, same two nets either way round) into one
+device with the summed width, finger count and each side's junction areas, and keeps every
+extracted capacitance. The configurations simulate that netlist (their `extracted` key); the
+sign-off matches it to the schematic and compares its capacitance with Magic's. A merged device
+draws one mismatch sample for its whole area, as the fingers' average would.
+
+### The kit's rules measured by the project (`layout/rules.py`, run by `make rules` in CI)
+It reads each GDS, flattens its top cell and prints two figures:
+- LU.b: the largest distance from any point of N+ active outside an n-well to the nearest
+  contacted pSD tie in the p-well (at most 20 um). It is a true largest distance, to the farthest
+  point of the area; the kit's deck flags an area only when no part of it is within 20 um.
+- The smallest space beside wide lines: Metal1 0.22 um beside lines wider than 0.3 um, Metal2 to
+  Metal5 0.24 um beside lines wider than 0.39 um, each over a run above 1 um; 0.6 um where width
+  and run pass 10 um; TopMetal2 5 um beside lines wider than 5 um over a run above 50 um. Two
+  wide lines side by side count, which the kit's deck does not flag.
+
+| block | LU.b largest (um) | M1.e smallest (um) | M2.e smallest (um) | other wide-line rules |
+|---|---|---|---|---|
+| jujar_ota | 18.30 (a mirror unit's far end) | 1.000 | 0.400 | no space within ten times the rule |
+| jujar_ref | 5.10 | 1.570 | no wide line | no wide line or no space within range |
+
+The OTA's LU.b figure leaves 1.7 um: a guard ring nearer the mirror would widen it.

@@ -1,8 +1,8 @@
 # JUJAR design failures
 
 Each design failure met while building the channel: what failed, its cause, the fix. Figures are
-from the schematic (transistors with estimated wire loads); each names the bench and corner that
-showed it.
+from the schematic (transistors with estimated wire loads) unless a section names the extracted
+blocks; each names the bench and corner that showed it.
 
 ## Channel benches read a live reference as dead
 - **What failed:** `ac` at tt printed `iref_na = 0.0065` (pA) and stopped as dead while the
@@ -287,3 +287,47 @@ tt / ss_cold / ff_hot; "op failed" means ngspice reached no DC state and the ben
      does not count); its gate current's share lies below the kit model's resolution and is
      estimated in the design notes, section 12.
 
+
+## The extracted OTA's forty pair fingers kept the channel's op from converging
+- **What failed:** with the extracted OTA (Magic's netlist: every finger its own device, the
+  pair forty instances of 10 um / 2 um) the baseline bench took over 10 minutes at tt, where it
+  had taken under one, because every op fell back to gmin stepping; a scratch op of the channel
+  with the extracted OTA and the schematic reference failed outright (gmin and source stepping).
+- **Cause:** the kit model's gate current is quantised per instance (section 12 of the design
+  notes); forty instances put forty steps of it on the TOhm summing nodes, and Newton's method
+  does not settle on a current that is not continuous there. The same op converged in 0.44 s
+  with the schematic OTA and in 1.6 s with each device as one instance of m = 20.
+- **Fix:** `make merged` joins parallel fingers into whole devices (`jujar.fingers`), keeping
+  every extracted capacitance, and the configurations simulate that netlist. The baseline bench
+  also merges parallel instances in its phase copies.
+- **Then:** with the phase copies still finger by finger (69 instances a copy) the baseline bench
+  took about 10 minutes at tt: the channel's op never converges on Newton's first try (it needs
+  gmin stepping even alone), and each of the 2000 first tries evaluates all sixteen copies.
+- **Fix:** the copies merge parallel instances too (34 a copy): 186 / 192 / 183 s at tt /
+  ss_cold / ff_hot. Two faster starts failed and were dropped: the first try cut to 100
+  iterations (tt in 46 s, but at ss_cold gmin and source stepping failed at the first disturbed
+  op; with 300 tries too), and every op seeded with the channel's op as `.nodeset` (ss_cold and
+  ff_hot in about 10 s in one run, but the seeded op failed at tt, and at ss_cold too when the
+  seeds came from an op with 2000 tries). The cut first try gave the same figures as the full
+  one at tt and ff_hot (46.01 and 36.14 uV); at ss_cold the seeded run gave 128.3 uV against
+  122.0 uV, so the figure carries about 6 uV from the solver's tolerances on the summing nodes.
+
+## Layout: the first cuts of the drawn blocks
+Each was found by the kit's DRC or by LVS through the sign-off and mended in the script.
+- OTA, capacitors at the origin: `pya.DTrans(-118, -60)` with whole numbers is read as a
+  rotation and a mirror code, not an offset. Fix: place with `DTrans(DVector(x, y))`.
+- OTA, LVS split `g2` in two: the Metal2 link joining the two rows' gate buses reached only
+  `g1`'s bus height. Fix: both links span both heights.
+- OTA, pSD.b (12 errors): load units 0.6 um apart left 0.24 um gaps of pSD. Fix: one pSD
+  rectangle over the whole row.
+- OTA and reference, M1.d to M4.d: single-via landing pads of 0.29 um x 0.21 um are under the
+  minimum area where nothing else lands. Fix: larger pads, or two-by-two via stacks.
+- Reference, pSD.b, EXTB.b, EXTB.c and Sal.b (117 errors): rhigh segments at 1.0 um pitch left
+  0.1 um gaps between their implant and block layers. Fix: 0.8 um pitch, so they merge.
+- Reference, M1.a: a `vdd` stub overlapped the ntap's Metal1 by 0.05 um (the PCell's Metal1
+  starts 0.18 um inside its active). Fix: the stub runs the tap's whole height.
+- Reference, M1.b: a 0.175 um notch between a via pad and a line of the same net. Fix: via moved.
+- Reference, off-grid contacts (1088): ring contacts placed by float division. Fix: every drawn
+  coordinate snaps to 5 nm.
+- Reference, NBL.b (found before DRC): the ntap PCell draws nBuLay 0.24 um round its active, so
+  two tap pieces split for a crossing line need 2.04 um between their actives.
