@@ -40,48 +40,65 @@ and the capacitor arrays are simulated as schematics. The Python model is not bu
 ## Results
 
 Every locked row and every project row at each corner, from the CI run of 2026-12-25 (`.ci/run`
-on a clean clone with an empty HOME: SIGNOFF OPEN, 23 of 26 spec items met, planted fault caught,
-`make test` 536 s, 9 min 10 s wall). All figures are from
-the schematic (transistors with estimated wire loads); nothing is extracted yet, and the model is
-not built. The reason and the best figure of each open row stand in `signoff/pending`.
+on a clean clone with an empty HOME: `signoff/jujar.toml` SIGNOFF OPEN with 23 of 26 spec items
+met and its planted fault caught; `signoff/ota.toml` and `signoff/ref.toml` SIGNOFF PASS, with
+zero DRC errors, an LVS match and the OTA's layout fault caught; `make test` 809 s, 13 min 42 s
+wall). The column "netlist" says what each bench simulates:
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| gain (dB, 100 Hz) | 39 to 41 | 39.73 | 39.73 | 39.44 | met |
-| band_low (Hz) | at most 2 | 1.92 | 0.94 | 14.5 | open: missed at ff_hot (a) |
-| band_high (Hz) | at least 2000 | 3802 | 2418 | 7185 | met |
-| noise (uVrms, 1 Hz to 1 kHz, input) | at most 8 | 5.47 | 5.38 | 6.62 | met |
-| supply_current (uA) | at most 5, tt only | 3.38 | | | met |
-| shift_supply_1meg / 10meg / 100meg / 1g (uV) | at most 1000 each | 1.97 / 0.32 / 0.14 / 0.10 | 1.26 / 0.74 / 0.29 / 0.26 | 2.18 / 0.10 / 0.03 / 0.04 | met (c) |
-| shift_supply_mismatch (uV, 8 samples at tt) | at most 1000 | 1.70 to 2.18 | | | met |
-| shift_input_1meg / 10meg / 100meg / 1g (uV) | at most 1000 each | 108.3 / 14.9 / 1.12 / 0.78 | 91.0 / 15.4 / 1.23 / 0.96 | 129.5 / 14.1 / 0.32 / 2.38 | met |
-| shift_input_mismatch (uV, 8 samples at tt) | at most 1000 | 106.6 to 111.5 | | | met |
-| follower_pm (deg) | at least 55 | 75.5 | 80.7 | 67.9 | met |
-| loop_pm (deg) | at least 55 | 90.3 | 90.5 | 89.4 | met |
-| buffer_pm (deg) | at least 55 | 81.2 | 83.1 | 79.0 | met |
-| startup (us) | 0 to 50 | 16.0 | 22.4 | 11.0 | met |
-| function_tt (dB, 40 Hz through the electrodes) | 39 to 41 | 39.83 | | | met |
-| function (dB) | 39 to 41 | 39.83 | 39.86 | 39.09 | met |
-| model_agreement (%) | at most 25 | | | | open: model not built |
-| psrr_large_signal (dB), stretch | at least 40 | 30.7 | 30.8 | 30.6 | missed, gates nothing |
-| shift_supply_100mv (uV), stretch | at most 1000, tt | 7.86 | | | met, gates nothing |
-| offset_mismatch (mV, project, 8 samples at tt) | at most 50 | 8.7 to 28.1 | | | met |
-| shift_input_high (uV, project, input at mid-rail + 0.1 V) | at most 1000 | 107.4 | 96.9 | 130.4 | met |
-| pr_rectified (uV, project) | at most 700 | 23893 | 30609 | 1320 | open: missed (b) |
-| baseline_supply (uV, project, 50 mV on VDD, 1 MHz to 1 GHz) | at most 1000 | 43.1 | 143.3 | 27.3 | met (d) |
+- X: the extracted OTA and reference (capacitance only; the OTA with its fingers merged, design
+  notes section 13) and the well junction `jujar_nwell` at the drawn well's size.
+- XS: the same, with the schematics of the buffer, the pseudo-resistors and the capacitor arrays
+  (not drawn).
 
-(a) The input device's gate current at ff_hot (-18 to -27 pA) runs through the pseudo-resistor's
-PMOS side at about 1.7 GOhm; three levers are recorded in `doc/failures.md`. (b) A saturating
-element rectifies a 50 mV sine across it; the plan puts this on an RF filter on the leads, after
-the specification is built. (c) Shifts below about 2 uV lie inside the movement that the
-resolution check (`make emi-resolution`) allows: they say only that the shift is that small.
-(d) From the phase-averaged network of the channel (design notes, section 12), floor 0.04 to
-0.28 uV; the input pair stands apart, its channel's share being the `shift_supply_*` rows and its
-gate current's share, below the kit model's resolution, estimated at about 1.5 uV
-(`baseline_supply_pair` in `signoff/pending`). The channel's output sits +20.5 / +44.1 / +19.4 mV
-from `vref` (tt / ss_cold / ff_hot). At the crossings of the corners (`make crossings`, outside CI)
-the reference, follower and buffer meet their rows everywhere, while the channel stops at four
-of the eleven crossings and misses band_low at six (design notes, section 11).
+The last column gives the same row on the schematic with estimated wire loads, before the blocks
+were drawn (CI run of 2026-12-25 before this one, tt / ss_cold / ff_hot). No figure comes from
+the model, which is not built. The reason and the best figure of each open row stand in
+`signoff/pending`.
+
+| row | limit | netlist | tt | ss_cold | ff_hot | status | schematic before drawing |
+|---|---|---|---|---|---|---|---|
+| gain (dB, 100 Hz) | 39 to 41 | XS | 39.73 | 39.72 | 39.53 | met | 39.73 / 39.73 / 39.44 |
+| band_low (Hz) | at most 2 | XS | 1.43 | 1.06 | 12.07 | open: missed at ff_hot (a) | 1.92 / 0.94 / 14.5 |
+| band_high (Hz) | at least 2000 | XS | 3782 | 2423 | 7002 | met | 3802 / 2418 / 7185 |
+| noise (uVrms, 1 Hz to 1 kHz, input) | at most 8 | XS | 5.39 | 5.36 | 6.17 | met | 5.47 / 5.38 / 6.62 |
+| supply_current (uA) | at most 5, tt only | XS | 3.37 | | | met | 3.38 |
+| shift_supply_1meg / 10meg / 100meg / 1g (uV) | at most 1000 each | X | 1.85 / 0.53 / 0.48 / 0.05 | 0.84 / 1.28 / 1.29 / 1.07 | 2.36 / 0.16 / 0.08 / 0.79 | met (c) | 1MHz: 1.97 / 1.26 / 2.18 |
+| shift_supply_mismatch (uV, 8 samples at tt) | at most 1000 | X | 1.41 to 2.26 | | | met | 1.70 to 2.18 |
+| shift_input_1meg / 10meg / 100meg / 1g (uV) | at most 1000 each | X | 132.0 / 16.7 / 0.88 / 0.16 | 110.8 / 16.9 / 0.57 / 0.27 | 156.7 / 17.0 / 1.95 / 3.31 | met (c) | 1MHz: 108.3 / 91.0 / 129.5 |
+| shift_input_mismatch (uV, 8 samples at tt) | at most 1000 | X | 126.6 to 138.3 | | | met | 106.6 to 111.5 |
+| follower_pm (deg) | at least 55 | X | 75.16 | 80.41 | 67.55 | met | 75.5 / 80.7 / 67.9 |
+| loop_pm (deg) | at least 55 | XS | 90.36 | 90.56 | 89.61 | met | 90.3 / 90.5 / 89.4 |
+| buffer_pm (deg) | at least 55 | XS (reference and buffer) | 81.22 | 83.10 | 79.01 | met | 81.2 / 83.1 / 79.0 |
+| startup (us) | 0 to 50 | X (reference) | 15.50 | 22.04 | 11.22 | met | 16.0 / 22.4 / 11.0 |
+| function_tt (dB, 40 Hz through the electrodes) | 39 to 41 | XS | 39.84 | | | met | 39.83 |
+| function (dB) | 39 to 41 | XS | 39.84 | 39.85 | 39.31 | met | 39.83 / 39.86 / 39.09 |
+| model_agreement (%) | at most 25 | | | | | open: model not built | |
+| psrr_large_signal (dB), stretch | at least 40 | X | 30.80 | 31.18 | 30.33 | missed, gates nothing | 30.7 / 30.8 / 30.6 |
+| shift_supply_100mv (uV), stretch | at most 1000, tt | X | 7.36 | | | met, gates nothing | 7.86 |
+| offset_mismatch (mV, project, 8 samples at tt) | at most 50 | XS | 12.2 to 22.5 | | | met | 8.7 to 28.1 |
+| shift_input_high (uV, project, input at mid-rail + 0.1 V) | at most 1000 | X | 130.4 | 116.0 | 156.5 | met | 107.4 / 96.9 / 130.4 |
+| pr_rectified (uV, project) | at most 700 | XS (OTA, reference, element) | 24332 | 26641 | no figure | open: missed (b) | 23893 / 30609 / 1320 |
+| baseline_supply (uV, project, 50 mV on VDD, 1 MHz to 1 GHz) | at most 1000 | XS | 46.0 | 122.0 | 36.1 | met (d) | 43.1 / 143.3 / 27.3 |
+| OTA follower_pm (deg; `signoff/ota.toml`) | at least 55 | X | 75.13 | 80.37 | 67.54 | met | |
+| reference startup (us; `signoff/ref.toml`) | 0 to 50 | X | 15.50 | 22.04 | 11.22 | met | |
+
+Every row met on the schematic is met on the extracted blocks. The input-induced shift at 1 MHz
+grew by about a fifth (108 to 132 uV at tt): the extraction adds wiring capacitance, and the
+gate-to-tail coupling is not quite symmetric (design notes, section 13). (a) The input device's
+gate current at ff_hot (-18 pA in this run) runs through the pseudo-resistor's PMOS side at
+about 2.2 GOhm; three levers are recorded in `doc/failures.md`. (b) A saturating element
+rectifies a 50 mV sine across it; the plan puts this on an RF filter on the leads, after the
+specification is built. At ff_hot the bench's rectified current did not settle within its record
+(22 fA of drift), so it printed its no-figure value. (c) Shifts below about 2 uV lie inside the
+movement that the resolution check (`make emi-resolution`, run on the schematic) allows: they say
+only that the shift is that small. (d) From the phase-averaged network of the channel (design
+notes, section 12), floor 0.007 to 0.15 uV; the input pair stands apart, its channel's share
+being the `shift_supply_*` rows and its gate current's share, below the kit model's resolution,
+estimated at about 1.5 uV (`baseline_supply_pair` in `signoff/pending`); two converged runs at
+ss_cold differed by 6 uV. The channel's output sits +15.9 / +12.8 / -16.6 mV from `vref` (tt /
+ss_cold / ff_hot). The crossings of the corners (`make crossings`, outside CI) were last run on
+the schematic: the reference, follower and buffer met their rows everywhere, while the channel
+stopped at four of the eleven crossings and missed band_low at six (design notes, section 11).
 
 ## Commands
 
