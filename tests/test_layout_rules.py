@@ -139,19 +139,13 @@ def test_lu_worst_of_two_areas_in_both_orders(far_first, near, far):
 
 # ---- LU.b: which shapes count ----
 
-def test_lu_n_active_in_nwell_is_not_counted():
+@pytest.mark.parametrize("layer", ["NWELL", "NSD_BLOCK", "PWELL_BLOCK"])
+def test_lu_n_active_in_nwell_or_under_a_block_is_not_counted(layer):
+    # the far area (60 um from the tie) is covered: only the near one counts
     block = bar_tie_block()
     block.nplus(10, 0, 15, 2)
     block.nplus(60, 0, 62, 2)
-    block.box(rules.NWELL, 59, -1, 63, 3)
-    assert block.lu()["largest"] == pytest.approx(15.0, abs=1e-3)
-
-
-def test_lu_active_under_psd_or_nsd_block_is_not_n_plus():
-    block = bar_tie_block()
-    block.nplus(10, 0, 15, 2)
-    block.nplus(60, 0, 62, 2)
-    block.box(rules.NSD_BLOCK, 59, -1, 63, 3)
+    block.box(getattr(rules, layer), 59, -1, 63, 3)
     assert block.lu()["largest"] == pytest.approx(15.0, abs=1e-3)
 
 
@@ -162,14 +156,6 @@ def test_lu_p_active_that_ties_nothing_is_not_a_tie(kind):
     block.tie(16, 0, 17, 2, contact=(kind != "no contact"))
     if kind == "in n-well":
         block.box(rules.NWELL, 15.5, -1, 18, 3)
-    assert block.lu()["largest"] == pytest.approx(15.0, abs=1e-3)
-
-
-def test_lu_n_active_in_a_pwell_block_is_not_counted():
-    block = bar_tie_block()
-    block.nplus(10, 0, 15, 2)
-    block.nplus(60, 0, 62, 2)
-    block.box(rules.PWELL_BLOCK, 59, -1, 63, 3)
     assert block.lu()["largest"] == pytest.approx(15.0, abs=1e-3)
 
 
