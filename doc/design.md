@@ -526,11 +526,12 @@ of the node currents over a period instead:
   reference and OTA (section 13) and the other cells' schematics. Parallel instances of one size
   on the same nodes are one instance with m in the copies, their junction areas the mean; an
   instance with all its nodes on one net (a dummy) is left out, and so are the extracted
-  netlist's plain resistors and capacitors.
+  netlist's plain resistors and capacitors. A copy's devices would draw their own mismatch, not
+  the channel's, so the bench is for nominal runs: no row samples it.
 - Every op of the network runs Newton's method (2000 tries) and then gmin stepping: the
   channel alone always needs gmin stepping (0.2 s), and with the copies beside it each iteration
   costs all sixteen, so a corner takes about three minutes (186 / 192 / 183 s at tt / ss_cold /
-  ff_hot, scratch runs one at a time). Cutting the first try to 100 iterations, or seeding every
+  ff_hot, scratch runs of the deck one at a time on the extracted blocks). Cutting the first try to 100 iterations, or seeding every
   op with the channel's op (`.nodeset`), was faster at some corners and failed at others
   (failure notes).
 - Every common node is held at the channel's op. One op gives each node's held current in the
@@ -595,23 +596,27 @@ follower simulates their extracted netlists. Their estimated wire loads are gone
 - Gate resistors and gate-to-tail capacitors (74 um x 74 um each) are mirror images about the
   pair's axis; the output device, Rz and Cc (64 um x 64 um) sit right of `xcx2`; a ptap guard
   ring on `vss` runs round the block.
-- Extracted coupling that is not symmetric: `g2` to `o1` 2.08 fF against 0.83 fF from `g1` to
+- Coupling that is not symmetric in the extracted netlist (`signoff extract signoff/ota.toml
+  jujar_ota`, 2026-12-25): `g2` to `o1` 2.08 fF against 0.83 fF from `g1` to
   `d1`, and `g2` to `nw` 61.0 fF against 59.4 fF from `g1`, because Rz and the `o1` route run
   about 3 um from `xcx2`'s bottom plate. Against the 8.2 pF gate-to-tail capacitors that is about
   2e-4; the EMI rows run on this netlist.
-- Wiring capacitance 526.7 fF (the sign-off's pex figure).
+- Wiring capacitance 526.7 fF, area 26,103 um2 (extracted: the pex and lvs figures of
+  `signoff run signoff/ota.toml` in the CI run of 2026-12-25).
 
 ### Reference (`layout/jujar_ref.py`), 57.3 um x 24.7 um, 1,415 um2
 - The 1 : 8 NMOS pair as one row D B4 A B4 D (B4 a four-finger half of `mn2`, A the unit
   `mn1`, D a dummy with all terminals on `vss`); the PMOS mirror above `mn1`, sharing its source;
   the three-device start-up stack in the same well.
+- The PMOS mirror and the resistor have no dummies; the NMOS pair has one at each end.
 - `rdeg` as ten straight rhigh segments of 22.6 um in series, at 0.8 um pitch so that their
   implant and block layers merge. The schematic's single device of l = 22 um with b = 9 bends
   models about 226.1 um of length (each bend adds about 0.68 um); ten segments of 22.6 um are
   226 um, and the extracted resistance is about 0.4 % above the schematic's.
 - Magic leaves each rhigh segment's body as a floating net of 1.6 to 2.5 fF; the sign-off ties
   each to ground through 1e15 ohm.
-- Wiring capacitance 70.8 fF.
+- Wiring capacitance 70.8 fF, area 1,415 um2 (extracted: `signoff run signoff/ref.toml`,
+  2026-12-25).
 
 ### The extracted OTA is simulated with its fingers merged
 Magic extracts every finger as its own device: the pair becomes forty instances of 10 um / 2 um.
@@ -635,6 +640,8 @@ It reads each GDS, flattens its top cell and prints two figures:
   Metal5 0.24 um beside lines wider than 0.39 um, each over a run above 1 um; 0.6 um where width
   and run pass 10 um; TopMetal2 5 um beside lines wider than 5 um over a run above 50 um. Two
   wide lines side by side count, which the kit's deck does not flag.
+
+Figures of `make rules` on the drawn GDS (the CI run of 2026-12-25):
 
 | block | LU.b largest (um) | M1.e smallest (um) | M2.e smallest (um) | other wide-line rules |
 |---|---|---|---|---|
