@@ -18,7 +18,8 @@ How to read it:
 - "signoff sim B" is ``signoff sim signoff/jujar.toml B`` at the corner named.
 - Corners are written tt / ss_cold / ff_hot.
 - Every figure in this table is from the schematic: transistors on the kit's models with
-  estimated wire loads, from the runs named above, before the OTA and the reference were drawn.
+  estimated wire loads, from the runs named above, before the OTA and the reference were drawn,
+  except where a row names the extracted blocks (DR-6).
   The README's results table gives the present figures, on the extracted OTA and reference, and
   says which row moved. The Python model is not built.
 - "open" means that nothing fixes or covers the finding yet. Every open row of the
@@ -94,7 +95,11 @@ How to read it:
        signed shift within its allowance. Supply case by at most 0.10 uV; input case 3.29 uV at
        1 MHz (-108.3 to -111.6, allowance 5.42 uV), 0.71 uV at 10 MHz, 1.13 uV at 100 MHz,
        0.33 uV at 1 GHz; input case at mid-rail plus 0.1 V 3.26 uV at 1 MHz (-107.4 to -110.7,
-       allowance 5.37 uV), 0.77, 0.77 and 0.27 uV above.
+       allowance 5.37 uV), 0.77, 0.77 and 0.27 uV above. Again on the extracted OTA and
+       reference (2026-12-25, after the CI run on them, about 30 min): every shift holds.
+       Supply case by at most 0.18 uV; input case 3.87 uV at 1 MHz (-132.0 to -135.9,
+       allowance 6.6 uV), 0.22, 0.28 and 0.07 uV above; input case at mid-rail plus 0.1 V
+       3.85 uV at 1 MHz (-130.4 to -134.3, allowance 6.52 uV), 0.27, 0.20 and 0.04 uV above.
    * - **DR-7**: the averaging window starts before the reference loop's slow tail has settled,
        so the shift reads low.
      - high

@@ -90,8 +90,9 @@ about 2.2 GOhm; three levers are recorded in `doc/failures.md`. (b) A saturating
 rectifies a 50 mV sine across it; the plan puts this on an RF filter on the leads, after the
 specification is built. At ff_hot the bench's rectified current did not settle within its record
 (22 fA of drift), so it printed its no-figure value. (c) Shifts below about 2 uV lie inside the
-movement that the resolution check (`make emi-resolution`, run on the schematic) allows: they say
-only that the shift is that small. (d) From the phase-averaged network of the channel (design
+movement that the resolution check (`make emi-resolution`: tmax halved and reltol 1e-5 at tt,
+run on the extracted blocks after this CI run) allows: they say only that the shift is that
+small. Every signed shift held its allowance there (review table, DR-6). (d) From the phase-averaged network of the channel (design
 notes, section 12), floor 0.007 to 0.15 uV; the input pair stands apart, its channel's share
 being the `shift_supply_*` rows and its gate current's share, below the kit model's resolution,
 estimated at about 1.5 uV (`baseline_supply_pair` in `signoff/pending`); two converged runs at
