@@ -96,7 +96,7 @@ How to read it:
        1 MHz (-108.3 to -111.6, allowance 5.42 uV), 0.71 uV at 10 MHz, 1.13 uV at 100 MHz,
        0.33 uV at 1 GHz; input case at mid-rail plus 0.1 V 3.26 uV at 1 MHz (-107.4 to -110.7,
        allowance 5.37 uV), 0.77, 0.77 and 0.27 uV above. Again on the extracted OTA and
-       reference (2026-12-25, after the CI run on them, about 30 min): every shift holds.
+       reference (2026-12-25, after the CI run on them): every shift holds.
        Supply case by at most 0.18 uV; input case 3.87 uV at 1 MHz (-132.0 to -135.9,
        allowance 6.6 uV), 0.22, 0.28 and 0.07 uV above; input case at mid-rail plus 0.1 V
        3.85 uV at 1 MHz (-130.4 to -134.3, allowance 6.52 uV), 0.27, 0.20 and 0.04 uV above.
