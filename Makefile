@@ -3,6 +3,7 @@
 #   make test           pytest, then `signoff run` whole on each configuration in signoff/
 #   make sim BENCH=ac CORNER=ss_cold    one bench at one corner while designing
 #   make crossings      each block's shortest bench at every crossing of the corners; build/crossings
+#   make recovery       the channel's recovery from power-up and +-300 mV lead steps at ss_cold and tt; build/records
 #   make layout         the drawn blocks' GDS into build/gds (KLayout scripts in layout/)
 #   make merged         the OTA's extracted netlist with its fingers merged, which the benches simulate
 #   make rules          the project's own measure of two kit rules (LU.b, wide-line space) on them
@@ -16,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: channel sim test pytest signoff pending clean emi-resolution crossings layout merged rules
+.PHONY: channel sim test pytest signoff pending clean emi-resolution crossings recovery layout merged rules
 
 # numpy, scipy and pytest from PyPI in a virtual environment of the build folder; its python3
 # comes first on PATH, so signoff's post scripts (python3 -m jujar...) import them too.
@@ -75,6 +76,13 @@ emi-resolution: $(VENV)/bin/python3 layout merged
 # exits non-zero after the last crossing if any run failed or any row was missed.
 crossings: $(VENV)/bin/python3 layout merged
 	@sh crossings/run.sh
+
+# Outside CI: the whole channel's recovery from power-up and from +300 and -300 mV on each lead
+# (records/records.toml), at ss_cold and tt, two records at a time. Prints one table of settle
+# times into build/records/recovery.txt and exits non-zero after the last record if any run
+# failed or any figure was not measured.
+recovery: $(VENV)/bin/python3 layout merged
+	@sh records/run.sh
 
 # Drawn blocks: each script places the kit's PCells, so KLayout needs the kit's macros.
 DRAWN := jujar_ref jujar_ota

@@ -399,6 +399,9 @@ before the op, to show that the op leaves it (default 0).
   ngspice on a diode rectifier with a closed-form answer. `python3 -m jujar.baseline` is the
   command bench that makes the copies from the netlists the sign-off simulates and runs
   `benches/baseline.sp` on them.
+- `python3 -m jujar.recovery [FOLDER]` is the post script of the recovery records (section 14):
+  the time from an event until out - vref stays within 10 mV and 1 mV of its final value, a band
+  measured only when the record shows it has settled.
 - `python3 -m jujar.fingers EXTRACTED OUT` merges the parallel fingers of an extracted netlist
   into whole devices (section 13); `layout/rules.py` measures two of the kit's layout rules on
   the drawn blocks (section 13).
@@ -658,3 +661,114 @@ extracted blocks. The largest moves: the input-induced shift at 1 MHz, 108.3 / 9
 missed); the channel's output offset, +20.5 / +44.1 / +19.4 to +15.9 / +12.8 / -16.6 mV; and the
 baseline row, 43.1 / 143.3 / 27.3 to 46.0 / 122.0 / 36.1 uV. The follower's phase margin fell by
 under 0.5 deg.
+
+## 14. Recovery records (`make recovery`, outside CI)
+
+The design review's R-4 asks for the channel's recovery from power-up and from +300 mV and
+-300 mV steps on each electrode lead, recorded at each corner. These records run for minutes of
+simulated time, so they are a make target, not a row: `make recovery` runs the ten records (ss_cold
+and tt, each power-up and the four steps), two at a time, prints one table and writes it to
+`build/records/recovery.txt`. It exits non-zero after the last record when a run failed or a figure
+was not measured. It simulates the extracted OTA and reference and the schematic for the rest.
+
+### The bench (`benches/recovery.sp`)
+The whole channel (`jujar_channel`) with the electrode model on both leads and the body, the
+`elp` lead's 300 mV half-cell offset in place, the supply behind 1 ohm, the mid-rail reference
+behind 10 kOhm and the 2 pF sample load, as in `benches/channel.sp`. Its own configuration,
+`records/records.toml`, includes `signoff/jujar.toml` and adds the bench, so the corners and the
+extracted netlists are the sign-off's; CI does not run it. Parameters (`--at NAME=VALUE`):
+
+- `lead`: 0 for power-up, 1 for a step on `elp`, 2 for a step on `eln`.
+- `step_mv`: the step's size (+300 or -300), an EMF on the body side of the lead, so it reaches
+  the pin through the electrode's 51 kOhm || 47 nF.
+- `edge_us`: the edge of the supply ramp or the step, 10 us by default.
+- `t_event`: when the event starts, 10 ms by default.
+- `rec_taus` and `rec_points`: the record's length in slow time constants (12) and its time points
+  at least (100000).
+
+Power-up: the supply and the mid-rail reference are 0 until `t_event`, then ramp to {vdd} and
+{vdd}/2 in `edge_us` (10 us, the same ramp as the startup row). The transient starts from the DC
+state at a supply of 0, with the electrode offset in place: `elp` sits 300 mV below the body, and
+Cin holds it. The reference sense's ammeter holds its 0.6 V throughout, so before the ramp about
+7 uA flows from it through the sense device into the unpowered supply, which the 1 ohm holds at
+7 uV. Steps: the transient starts from the live op at {vdd}.
+
+Before the transient the deck runs the channel's shared op and liveness (the reference in its
+window, the output within 50 mV of `vref`, the summing nodes within 10 mV) at the full supply,
+for every case; it prints `vout_op_mv` and writes it to `op.txt`. It then measures the slowest
+time constant: an ac at 1 mHz with 1 A of ac current into the non-inverting summing node gives
+its admittance G + j omega C, where G is the pseudo-resistor's conductance at the op and C is Cin,
+Cf and the pair's gate; `tau_slow_s` = C / G. This node restores with r_PR (Cin + Cf), about
+100 times the band's time constant R_PR Cf, so it bounds every record. The record runs 12
+tau_slow after the event: the output follows that node's lift about one for one once the loop is
+back, and a 300 mV lift falls to a quarter of the 1 mV band in ln(300 / 0.25) = 7.1 tau_slow; the
+last two tau_slow are the two late windows. At the end of the record the reference must still be
+in its window (`iref_end_na`), and a transient that stopped early fails the run.
+
+The record, `record.txt`: time (s), v(out), v(vref), v(inp), v(inm), v(vdd) (V), and the event's
+stimulus (V): v(vdd) for power-up, the stepped lead's EMF for a step.
+
+Two ngspice settings the records need: `trtol=1` (at the default of 7, the step on `eln` of
+-300 mV at tt stopped with "timestep too small" where the loop leaves saturation), and at least
+100000 time points (with 20000, the same case at ss_cold stopped there too).
+
+### The measurement (`python3 -m jujar.recovery`)
+It reads `record.txt` and `op.txt` in the run's folder and measures out - vref:
+- the event: the last point before the stimulus leaves its first value by 0.1 % of its change;
+- the final value: the mean over the last twelfth of the record after the event (one tau_slow);
+  the drift: that mean less the mean over the twelfth before it;
+- a band of 10 mV or 1 mV is measured only when the drift is within a quarter of it, the late
+  windows lie within a quarter of it of the final value, and the final value lies within a
+  quarter of it of the op's output; a final value more than 10 mV from the op's output is another
+  DC state, and neither band is measured ("did not return");
+- `settle_10mv_s`, `settle_1mv_s`: the time from the event until the output stays within the band
+  of the final value, with the band entry interpolated.
+
+It also prints `final_mv`, `drift_mv`, `scatter_mv` (the late windows' largest distance from the
+final value), `op_offset_mv` (final value less the op's output) and `peak_mv` (the largest
+excursion from the final value after the event). It exits non-zero when a figure is not measured.
+
+### Results
+`make recovery` (2026-12-25; 3 min 47 s wall on two cores; extracted OTA and reference, schematic
+for the rest). Every figure below is from that run: each row names its record by its corner and
+its `signoff sim records/records.toml recovery --corner C --at ...` parameters; the waveform is
+`build/records/CORNER/CASE/record.txt`, CASE being `power_up`, `elp_p300`, `elp_m300`,
+`eln_p300` or `eln_m300`.
+
+| record (run) | tau_slow (s) | record (s) | final, out - vref (mV) | final - op (mV) | peak (mV) | settle 10 mV (s) | settle 1 mV |
+|---|---|---|---|---|---|---|---|
+| ss_cold power-up (`--at lead=0`) | 18.33 | 219.9 | +12.78 | -2.15 | -231.3 | 0.025 | not resolved |
+| ss_cold +300 mV on `elp` (`lead=1, step_mv=300`) | 18.33 | 219.9 | +12.91 | -2.03 | +239.4 | 78.24 | not resolved |
+| ss_cold -300 mV on `elp` (`lead=1, step_mv=-300`) | 18.33 | 219.9 | -490.66 | -505.59 | +505.5 | did not return | did not return |
+| ss_cold +300 mV on `eln` (`lead=2, step_mv=300`) | 18.33 | 219.9 | -490.64 | -505.58 | +514.7 | did not return | did not return |
+| ss_cold -300 mV on `eln` (`lead=2, step_mv=-300`) | 18.33 | 219.9 | +12.82 | -2.12 | +239.1 | 1.233 | not resolved |
+| tt power-up (`lead=0`) | 7.046 | 84.57 | +17.64 | +1.18 | -346.0 | 1.433 | not resolved |
+| tt +300 mV on `elp` (`lead=1, step_mv=300`) | 7.046 | 84.57 | +18.24 | +1.78 | +282.5 | 18.24 | not resolved |
+| tt -300 mV on `elp` (`lead=1, step_mv=-300`) | 7.046 | 84.57 | +18.21 | +1.74 | -582.0 | 3.878 | not resolved |
+| tt +300 mV on `eln` (`lead=2, step_mv=300`) | 7.046 | 84.57 | +18.23 | +1.77 | -582.7 | 21.59 | not resolved |
+| tt -300 mV on `eln` (`lead=2, step_mv=-300`) | 7.046 | 84.57 | +18.20 | +1.74 | +279.7 | 0.381 | not resolved |
+
+The op's output, `vout_op_mv`, is +14.94 mV at ss_cold and +16.46 mV at tt; the pseudo-resistor's
+conductance at the op gives 32.7 GOhm at ss_cold and 13.5 GOhm at tt (`r_pr_gohm`), on 560 and
+521 pF (`c_node_pf`). The make target exited non-zero: no run failed, and 12 figures were not
+measured (the ten 1 mV figures and the two 10 mV figures of the records that did not return).
+
+- The 1 mV band was measured in no record. The end of each record lies 1.2 to 2.2 mV from the
+  op's output, though each record has settled (drift under 0.1 mV, the late windows within
+  0.15 mV of their mean): ngspice's current tolerance (abstol 1 pA) leaves a summing node of tens
+  of GOhm free by millivolts (failure notes, "Channel output offset"). The same record at tt on
+  5000 and on 20000 time points ended 1.4 mV apart. With abstol at 1e-13 or 1e-14 the transient
+  stopped at "timestep too small", and with reltol 1e-5 the op failed.
+- The 10 mV figures carry the same millivolts where the output creeps along the band's edge:
+  power-up at tt read 0.0002 s on a record of 5000 points, whose end lay 0.1 mV from the op, and
+  1.43 s here, where it lies 1.2 mV away.
+- At ss_cold the channel does not recover from a -300 mV step on `elp` or +300 mV on `eln`: the
+  output goes to the low rail, and the record ends, settled, in another DC state with the output
+  at -490.7 mV from `vref` and both summing nodes near 0.73 V, 190 mV above `vref` (failure
+  notes, "No recovery at ss_cold from a negative differential step").
+- A step that lifts a summing node (+300 mV on either lead) takes longest: 18.2 s (`elp`) and
+  21.6 s (`eln`) at tt, and 78.2 s for `elp` at ss_cold; a step that lowers one returns in 3.9 s
+  (`elp`) and 0.38 s (`eln`) at tt, and 1.23 s (`eln`) at ss_cold.
+- Power-up: the output reaches `vref` within milliseconds of the ramp; the summing nodes then
+  climb to their pseudo-resistors' drops (about 36 mV at tt) over tens of seconds, and the output
+  creeps with them by about 10 mV.

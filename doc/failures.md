@@ -331,3 +331,29 @@ Each was found by the kit's DRC or by LVS through the sign-off and mended in the
   coordinate snaps to 5 nm.
 - Reference, NBL.b (found before DRC): the ntap PCell draws nBuLay 0.24 um round its active, so
   two tap pieces split for a crossing line need 2.04 um between their actives.
+
+## No recovery at ss_cold from a negative differential step (open)
+- **What failed:** `make recovery` (2026-12-25, extracted OTA and reference, schematic for the
+  rest): at ss_cold, after -300 mV on `elp` or +300 mV on `eln`, the output goes to the low rail
+  and stays there. The record ends settled (drift under 0.01 mV over the last two tau_slow) with
+  the output 490.7 mV below `vref` and both summing nodes near 0.73 V, 190 mV above `vref`,
+  where the op holds them 47 mV above it. The same steps recover at tt (3.9 and 21.6 s to 10 mV),
+  and the opposite steps recover at ss_cold.
+- **Cause:** not yet found. The summing nodes climb after the step, with the output at the rail,
+  to a common mode above the 0.67 V at which the OTA's tail leaves saturation at ss_cold
+  (design review, R-2); there the loop has no gain to pull them back. What lifts them (the pair's
+  gate current in that state against the pseudo-resistors' saturation current, or the inverting
+  element's replicas without headroom with `out` at 50 mV) has not been separated.
+- **Fix:** open; the fast-settle mode that the plan puts after the specification would also
+  clamp the summing nodes. Check first with the records' waveforms
+  (`build/records/ss_cold/elp_m300/record.txt`).
+
+## Recovery records: the 1 mV band is below ngspice's resolution
+- **What failed:** no recovery record resolves the 1 mV band: each ends 1.2 to 2.2 mV from the op's
+  output though settled; two records of the same case on 5000 and 20000 time points ended
+  1.4 mV apart.
+- **Cause:** abstol (1 pA) on summing nodes of tens of GOhm; abstol 1e-13 or 1e-14 stopped the
+  transient ("timestep too small" at the n-well junction where the loop leaves saturation), and
+  reltol 1e-5 broke the op.
+- **Fix:** open; the records give the 10 mV figure, and the measurement refuses the 1 mV band
+  whenever the final value lies more than 0.25 mV from the op's output.
