@@ -6,6 +6,7 @@
 #   make layout         the drawn blocks' GDS into build/gds (KLayout scripts in layout/)
 #   make merged         the OTA's extracted netlist with its fingers merged, which the benches simulate
 #   make rules          the project's own measure of two kit rules (LU.b, wide-line space) on them
+#   make datasheet      the datasheet's curves at tt, ss_cold and ff_hot, then its plots into doc/img
 # signoff is a tool this project needs (it is on PATH); only a last line of SIGNOFF PASS is signed off.
 
 VENV := $(CURDIR)/build/venv
@@ -16,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: channel sim test pytest signoff pending clean emi-resolution crossings layout merged rules
+.PHONY: channel sim test pytest signoff pending clean emi-resolution crossings layout merged rules datasheet
 
 # numpy, scipy and pytest from PyPI in a virtual environment of the build folder; its python3
 # comes first on PATH, so signoff's post scripts (python3 -m jujar...) import them too.
@@ -102,6 +103,29 @@ build/merged/%.spice: build/gds/%.gds cells/%.spice jujar/fingers.py
 
 rules: $(VENV)/bin/python3 layout
 	$(PYTHON) layout/rules.py $(GDS)
+
+# Datasheet: each bench whose curves the plots need, at three corners with no mismatch samples,
+# then the plots (jujar.plots) and the MIM areas. A missed row lets the curves be drawn; a run
+# that leaves no curve stops the plots, and so does a missing model sweep. About 10 minutes with
+# the EMI benches on two cores, and the model bench's time.
+DS := build/datasheet
+DS_CORNERS := tt,ss_cold,ff_hot
+DS_BENCHES ?= ac noise startup emi_supply emi_input model
+datasheet: $(VENV)/bin/python3 layout merged
+	@mkdir -p $(DS)
+	@set -e; for bench in $(DS_BENCHES); do \
+	  echo "== $$bench at $(DS_CORNERS)"; \
+	  status=0; \
+	  $(SIGNOFF) sim signoff/jujar.toml $$bench --corner $(DS_CORNERS) --samples 0 -j 2 --out $(DS)/$$bench > $(DS)/$$bench.log 2>&1 || status=$$?; \
+	  grep -E "^row |^$$bench " $(DS)/$$bench.log || true; \
+	  case $$status in \
+	    0) ;; \
+	    1) echo "   signoff sim exited 1: a row missed or a run failed ($(DS)/$$bench.log)" ;; \
+	    *) tail -n 3 $(DS)/$$bench.log; echo "datasheet: signoff sim $$bench exited $$status"; exit 1 ;; \
+	  esac; \
+	done
+	$(PYTHON) -m jujar.plots $(DS) doc/img
+	$(PYTHON) -m jujar.datasheet mim cells/jujar_caps.spice cells/jujar_ota.spice build/gds/jujar_ota.gds build/gds/jujar_ref.gds
 
 pending:
 	@echo "== signoff/pending: rows not met and parts not built"

@@ -26,6 +26,10 @@ set sum_p = xdut.xch.inp
 set sum_m = xdut.xch.inm
 .include fixtures/channel_live.spice
 noise v(out) vsp dec 20 1 1k
+* input and output densities for the datasheet
+setplot noise1
+set wr_singlescale
+wrdata noise.txt inoise_spectrum onoise_spectrum
 setplot noise2
 let noise_uvrms = inoise_total * 1e6
 echo "noise_uvrms = $&noise_uvrms"

@@ -98,6 +98,9 @@ foreach case 0 1
   end
   let ii = 1e9 * i(vrefsense)
   let tv = time
+  * record for the datasheet
+  set wr_singlescale
+  wrdata startup_{$case}.txt ii v(vdd)
   let n = length(ii)
   let iend_na = ii[n-1]
   let lo = $lo_v

@@ -402,6 +402,14 @@ before the op, to show that the op leaves it (default 0).
 - `python3 -m jujar.fingers EXTRACTED OUT` merges the parallel fingers of an extracted netlist
   into whole devices (section 13); `layout/rules.py` measures two of the kit's layout rules on
   the drawn blocks (section 13).
+- `python3 -m jujar.plots RUNS IMG` draws the datasheet's plots from the run folders of
+  `make datasheet`, and `python3 -m jujar.datasheet mim FILE ...` prints the MIM area of cells
+  (cap_cmim w times l) and of GDS files (layer 36/0, merged). Before it draws the noise density,
+  `jujar.datasheet` integrates it as ngspice does and holds it to the bench's `noise_uvrms`
+  within 0.2 %: ngspice integrates the output PSD as a power of f between points and refers each
+  interval to the input at the gain of its upper point, so at ff_hot, whose gain still rises at
+  the bottom of the band, the input density's own integral is 2.9 % higher (6.35 against
+  6.17 uVrms; `make datasheet`, 2026-12-25). The figure the row judges is ngspice's.
 - Tests (`tests/`): signals and run folders with known answers, each tight enough to catch a
   factor of 2, a swapped sign or a swapped edge; uneven grids where a function claims not to care;
   worst-picks in both orders; a shift that has not settled and a dead circuit (EMI); missing and
