@@ -1,0 +1,247 @@
+# JUJAR recording channel: datasheet
+
+JUJAR is one recording channel of a wearable ECG and EEG patch: a capacitive-feedback amplifier
+of 40 dB between two electrode leads and a 2 pF sample load, in IHP SG13G2 with sg13_lv devices
+only. It runs from 1.08 to 1.32 V and 0 to 70 C on about 3.4 uA. Its main figure is its baseline
+under a 50 mV peak disturbance of 1 MHz to 1 GHz, which must move the output DC by at most 1 mV.
+On the supply, with no decoupling on chip, the channel's output moves by at most 122 uV. On an
+electrode lead the OTA moves by at most 157 uV, but the pseudo-resistor rectifies 50 mV at 1 MHz
+across it into 24 to 27 mV: until the leads have an RF filter, which this cut does not hold, you
+must keep such a disturbance off the leads.
+
+Every figure below names the run that made it and what it was simulated on:
+
+- extracted (X): the drawn OTA and bias reference, extracted (capacitance only), with the OTA's
+  isolated well junction at the drawn well's size;
+- extracted and schematic (XS): the same, with the schematics of the buffer, the
+  pseudo-resistors and the capacitor arrays, which are not drawn;
+- model: the Python model. It is not built, so its figures read "TBD (model)".
+
+## What is inside
+
+```
+ elp --[electrode]--+-- Cin --+-- inp -----------+
+                    |         +-- Cf --- vref    |        vbp            vbn
+                    |         +-- PR --- vref   OTA -- vo -- BUF -- out = fb -- 2 pF
+ eln --[electrode]--+-- Cin --+-- inm -----------+  nw--[n-well junction]     |
+                              +-- Cf --- fb -----------------------------------+
+                              +-- PR --- fb -----------------------------------+
+ REF (beta multiplier, rhigh, DC start-up) -- vbp --> OTA tail and load, PR replica sources
+                                           +- vbn --> buffer tail, PR replica sinks
+```
+
+The gain is the ratio of the input and feedback capacitors, Cin / Cf = 500 pF / 5 pF = 100. The
+two-stage Miller OTA has an NMOS output device, its Cc and Rz return to the output and the first
+stage's output, and its PMOS input pair sits in its own n-well with the bodies on the tail: nothing
+couples VDD into a high-impedance node. The pseudo-resistors (PR) set the low corner; their gates
+follow the bias reference through replicas, and their wells sit on the low-impedance side. A
+five-transistor buffer inside the loop drives the sample load.
+
+## Ports
+
+`jujar_channel` in `cells/jujar_channel.spice`:
+
+| port | direction | what you connect |
+|---|---|---|
+| `elp` | input | the positive electrode lead; it may carry a half-cell offset (300 mV in the benches), which Cin blocks |
+| `eln` | input | the negative electrode lead |
+| `vref` | input | the mid-rail reference, `vdd` / 2; the benches drive it through 10 kOhm and tie the body electrode to it |
+| `out` | output | the amplified difference, `out - vref = 100 (v(elp) - v(eln))` in the band; drives 2 pF |
+| `vdd` | supply | 1.08 to 1.32 V |
+| `vss` | supply | ground |
+
+`jujar_channel_open` has the same ports and `fb` beside `out`, so that a bench can break the loop
+between them (the `loop` bench does). Inside, `nw` is the OTA's isolated well; the channel hangs
+the kit's `ddnwpsub` junction on it (`jujar_nwell`).
+
+## Supplies and conditions
+
+| condition | value |
+|---|---|
+| supply | 1.08 to 1.32 V, behind 1 ohm in the benches, with no decoupling on chip in the EMI benches |
+| temperature | 0 to 70 C |
+| corners simulated | tt (1.2 V, 27 C); ss_cold (ss, 1.08 V, 0 C, resistors and capacitors wcs); ff_hot (ff, 1.32 V, 70 C, bcs) |
+| electrode, each lead | 51 kOhm in parallel with 47 nF |
+| sample load | 2 pF cap_cmim on `out` |
+| supply current | 3.37 uA at tt (XS, CI run of 2026-12-25) |
+| bias | the channel's own reference; unit current 200.5 / 127.5 / 371.1 nA at tt / ss_cold / ff_hot (`iref_na` of the `ac` bench, XS, `make datasheet` run of 2026-12-25) |
+
+## How to run it
+
+You need Debian with ngspice, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`,
+and `signoff` on PATH. From the project's root:
+
+    make channel     # the whole channel at tt: 1 mV, 40 Hz through the electrodes; prints its gain
+    .ci/run          # installs the Python packages, then `make test`: pytest, signoff run, the pending list
+
+`make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner. `make layout` builds the drawn
+blocks' GDS into `build/gds/`, and `make merged` extracts the OTA into the netlist that the benches
+simulate; `make channel`, `make sim` and `make datasheet` run both first. `make datasheet` runs the
+benches behind the plots below at tt, ss_cold and ff_hot into `build/datasheet/`, draws the plots
+into `doc/img/` and prints the MIM areas; it stops when a run leaves no curve or when the model's
+sweep is missing. `make emi-resolution` checks the resolution of the EMI shifts and
+`make crossings` runs each block's shortest bench at the crossings of the corners; neither is in
+CI.
+
+## Figures at each corner
+
+From the CI run of 2026-12-25 (`.ci/run`: `signoff run signoff/jujar.toml` whole, SIGNOFF OPEN
+with every unmet row in `signoff/pending`), unless a row names another run. Shifts are absolute
+values; a shift under about 2 uV says only that it is that small (`make emi-resolution`).
+The model column stays empty until the model is built.
+
+### tt: 1.2 V, 27 C
+
+| figure | limit | value | netlist | run | model |
+|---|---|---|---|---|---|
+| gain at 100 Hz (dB) | 39 to 41 | 39.73 | XS | CI | TBD (model) |
+| low -3 dB corner (Hz) | at most 2 | 1.43 | XS | CI | TBD (model) |
+| high -3 dB corner (Hz) | at least 2000 | 3782 | XS | CI | TBD (model) |
+| input-referred noise, 1 Hz to 1 kHz (uVrms) | at most 8 | 5.39 | XS | CI | TBD (model) |
+| supply current at 1.2 V (uA) | at most 5 | 3.37 | XS | CI | |
+| supply-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 1.85 / 0.53 / 0.48 / 0.05 | X | CI | 100 MHz: TBD (model) |
+| supply-induced shift over 8 mismatch samples (uV) | at most 1000 | 1.41 to 2.26 | X | CI | |
+| input-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 132.0 / 16.7 / 0.88 / 0.16 | X | CI | TBD (model) |
+| input-induced shift over 8 mismatch samples (uV) | at most 1000 | 126.6 to 138.3 | X | CI | |
+| input-induced shift, input at mid-rail + 0.1 V (uV) | at most 1000 | 130.4 | X | CI | |
+| supply-induced shift, 100 mV peak (uV, stretch) | at most 1000 | 7.36 | X | CI | |
+| large-signal PSRR, 1 MHz to 1 GHz (dB, stretch) | at least 40 | 30.80 (missed) | X | CI | |
+| channel baseline, 50 mV on VDD, 1 MHz to 1 GHz (uV) | at most 1000 | 46.0 | XS | CI | |
+| follower phase margin (deg) | at least 55 | 75.16 | X | CI | |
+| loop phase margin (deg) | at least 55 | 90.36 | XS | CI | |
+| buffer phase margin (deg) | at least 55 | 81.22 | XS | CI | |
+| reference start-up, 10 us ramp (us) | 0 to 50 | 15.50 | X | CI | |
+| gain at 40 Hz through the electrodes (dB) | 39 to 41 | 39.84 | XS | CI | |
+| output offset from `vref`, 8 mismatch samples (mV) | at most 50 | 12.2 to 22.5 | XS | CI | |
+| pseudo-resistor's rectified shift, 50 mV at 1 MHz (uV) | at most 700 | 24332 (missed) | XS | CI | |
+| model against the extracted OTA, supply-induced shift at 100 MHz (%) | at most 25 | | | | TBD (model) |
+
+### ss_cold: ss, 1.08 V, 0 C
+
+| figure | limit | value | netlist | run | model |
+|---|---|---|---|---|---|
+| gain at 100 Hz (dB) | 39 to 41 | 39.72 | XS | CI | TBD (model) |
+| low -3 dB corner (Hz) | at most 2 | 1.06 | XS | CI | TBD (model) |
+| high -3 dB corner (Hz) | at least 2000 | 2423 | XS | CI | TBD (model) |
+| input-referred noise, 1 Hz to 1 kHz (uVrms) | at most 8 | 5.36 | XS | CI | TBD (model) |
+| supply-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 0.84 / 1.28 / 1.29 / 1.07 | X | CI | 100 MHz: TBD (model) |
+| input-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 110.8 / 16.9 / 0.57 / 0.27 | X | CI | TBD (model) |
+| input-induced shift, input at mid-rail + 0.1 V (uV) | at most 1000 | 116.0 | X | CI | |
+| large-signal PSRR, 1 MHz to 1 GHz (dB, stretch) | at least 40 | 31.18 (missed) | X | CI | |
+| channel baseline, 50 mV on VDD, 1 MHz to 1 GHz (uV) | at most 1000 | 122.0 | XS | CI | |
+| follower phase margin (deg) | at least 55 | 80.41 | X | CI | |
+| loop phase margin (deg) | at least 55 | 90.56 | XS | CI | |
+| buffer phase margin (deg) | at least 55 | 83.10 | XS | CI | |
+| reference start-up, 10 us ramp (us) | 0 to 50 | 22.04 | X | CI | |
+| gain at 40 Hz through the electrodes (dB) | 39 to 41 | 39.85 | XS | CI | |
+| pseudo-resistor's rectified shift, 50 mV at 1 MHz (uV) | at most 700 | 26641 (missed) | XS | CI | |
+| model against the extracted OTA, supply-induced shift at 100 MHz (%) | at most 25 | | | | TBD (model) |
+
+### ff_hot: ff, 1.32 V, 70 C
+
+| figure | limit | value | netlist | run | model |
+|---|---|---|---|---|---|
+| gain at 100 Hz (dB) | 39 to 41 | 39.53 | XS | CI | TBD (model) |
+| low -3 dB corner (Hz) | at most 2 | 12.07 (missed) | XS | CI | TBD (model) |
+| high -3 dB corner (Hz) | at least 2000 | 7002 | XS | CI | TBD (model) |
+| input-referred noise, 1 Hz to 1 kHz (uVrms) | at most 8 | 6.17 | XS | CI | TBD (model) |
+| supply-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 2.36 / 0.16 / 0.08 / 0.79 | X | CI | 100 MHz: TBD (model) |
+| input-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 156.7 / 17.0 / 1.95 / 3.31 | X | CI | TBD (model) |
+| input-induced shift, input at mid-rail + 0.1 V (uV) | at most 1000 | 156.5 | X | CI | |
+| large-signal PSRR, 1 MHz to 1 GHz (dB, stretch) | at least 40 | 30.33 (missed) | X | CI | |
+| channel baseline, 50 mV on VDD, 1 MHz to 1 GHz (uV) | at most 1000 | 36.1 | XS | CI | |
+| follower phase margin (deg) | at least 55 | 67.55 | X | CI | |
+| loop phase margin (deg) | at least 55 | 89.61 | XS | CI | |
+| buffer phase margin (deg) | at least 55 | 79.01 | XS | CI | |
+| reference start-up, 10 us ramp (us) | 0 to 50 | 11.22 | X | CI | |
+| gain at 40 Hz through the electrodes (dB) | 39 to 41 | 39.31 | XS | CI | |
+| pseudo-resistor's rectified shift, 50 mV at 1 MHz (uV) | at most 700 | no figure (missed) | XS | CI | |
+| model against the extracted OTA, supply-induced shift at 100 MHz (%) | at most 25 | | | | TBD (model) |
+
+The supply current and the mismatch rows are taken at tt only. The output sits +15.9 / +12.8 /
+-16.6 mV from `vref` at tt / ss_cold / ff_hot. Three rows are missed: the low corner at ff_hot,
+where the input devices' gate current (-18 pA) runs through the pseudo-resistor's PMOS side at
+about 2.2 GOhm; the pseudo-resistor's rectified shift, which needs an RF filter on the leads; and
+the large-signal PSRR, a stretch row that gates nothing. The baseline row leaves the input pair's
+rectified gate current apart (about 1.5 uV, estimated). Outside the three corners, at the
+crossings of process, supply and temperature, the channel was last run on the schematic before
+the blocks were drawn: it stopped at four of eleven crossings and missed the low corner at six.
+
+## Curves
+
+`make datasheet` drew each plot below from its own runs (`signoff sim signoff/jujar.toml BENCH
+--corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet/BENCH`, 2026-12-25); every
+figure that those runs printed equals the CI run's above.
+
+![Channel gain and phase](img/gain_phase.png)
+
+Channel gain and phase, `out / (v(elp) - v(eln))`, 1 mHz to 1 MHz through the electrode model
+into the 2 pF load. Extracted and schematic (XS): bench `ac` of `make datasheet`.
+
+![Input-referred noise density](img/noise.png)
+
+Input-referred noise density, 1 Hz to 1 kHz, from `.noise` with the electrode model. Extracted and
+schematic (XS): bench `noise` of `make datasheet`; each curve integrates to within 2 % of the
+bench's `noise_uvrms` (5.39 / 5.36 / 6.17 uVrms), which the plot script checks.
+
+![Large-signal PSRR](img/psrr.png)
+
+Large-signal PSRR of the OTA as a unity-gain follower at 0.5 V with 1 pF: 50 mV peak on VDD
+through 50 ohm, no decoupling, first harmonic of VDD over that of the output, at 1, 10, 100 MHz
+and 1 GHz. Extracted (X): bench `emi_supply` of `make datasheet`.
+
+![Reference start-up](img/startup.png)
+
+Reference current, sensed by the bench's PMOS on `vbp`, through a 10 us supply ramp from zero
+(dotted), with the OTA's and the pseudo-resistors' gate load on `vbp` and `vbn`; the first 50 us
+of a 100 us record. It settles within 2 % in 15.5 / 22.0 / 11.2 us at tt / ss_cold / ff_hot. Extracted
+reference (X): bench `startup` of `make datasheet` (its first case; the second, released from the
+dead state at full supply, is faster at every corner).
+
+![Supply- and input-induced shift](img/shift.png)
+
+Supply- and input-induced output DC shift of the follower, signed, 100 kHz to 1 GHz at 50 mV
+peak. Lines: TBD (model), bench `model`. Markers: extracted OTA (X), benches `emi_supply` and
+`emi_input` of `make datasheet`. The grey band is the EMI benches' resolution, 2 uV. This plot
+is drawn only once the model's sweep exists; `make datasheet` stops without it.
+
+Recovery from power-up and from +-300 mV lead steps at ss_cold and tt: TBD (its records are not
+made yet).
+
+## Layout
+
+| block | script | size | picture |
+|---|---|---|---|
+| `jujar_ota` | `layout/jujar_ota.py` | 319.3 um x 81.8 um | below |
+| `jujar_ref` | `layout/jujar_ref.py` | 57.3 um x 24.7 um | below |
+
+![OTA layout](../layout/jujar_ota.png)
+
+![Reference layout](../layout/jujar_ref.png)
+
+The pictures are made by `klayout -zz -rd png=1 -r layout/CELL.py` with `KLAYOUT_PATH` set to the
+kit's `libs.tech/klayout`. The buffer, the pseudo-resistors and the capacitor arrays are not drawn.
+
+## MIM area
+
+The kit's rule MIM.gR (IHP, "SG13G2 Open Source Layout Rules", Rev. 0.4, section 6.11 MIM)
+recommends at most 174,800 um2 of MIM per chip. Its DRC deck applies it only with its RECOMMENDED
+switch set, and it cannot see the capacitor arrays, which are not drawn; so this section states
+the area.
+
+| capacitors | where the area comes from | MIM (um2) |
+|---|---|---|
+| Cin, two sides: 2 x 200 units of 40.8 um x 40.8 um | `cells/jujar_caps.spice` (its unit count and size; not drawn) | 665,856 |
+| Cf, two sides: 2 x 2 units of 40.8 um x 40.8 um | `cells/jujar_caps.spice` (not drawn) | 6,659 |
+| OTA: two gate-to-tail capacitors of 74 um x 74 um and Cc of 64 um x 64 um | `build/gds/jujar_ota.gds`, layer MIM (36/0) of the drawn OTA, measured by `make datasheet`; the cell gives the same | 15,048 |
+| reference, buffer, pseudo-resistors | none (the drawn reference's GDS holds no MIM) | 0 |
+| **channel** | | **687,563 (0.688 mm2)** |
+
+The channel holds 3.93 times MIM.gR, nearly all of it in Cin. The 2 pF sample load is the
+bench's, not the channel's. Two notes for a designer who draws the arrays:
+
+- The simulated cell puts each side's Cin in one cap_cmim of 577.7 um x 577.7 um (333,737 um2),
+  sized for the area and edge capacitance of the 200 units; `make datasheet` prints that as
+  337,067 um2 a side. Drawn, it is 200 units.
+- The kit's rule MIM.g allows at most 5,625 um2 per MIM device: the 40.8 um unit (1,665 um2),
+  the gate-to-tail capacitors (5,476 um2) and Cc (4,096 um2) keep under it.
