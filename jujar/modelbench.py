@@ -39,7 +39,9 @@ AGREE_FREQ = 1e8               # the compared frequency
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 PRINTED = re.compile(r"^\s*(\S+)\s+=\s+([-+0-9.eE]+)\s*$")
 
-# transient of the follower at AGREE_FREQ: tolerances, then all halved for the resolution
+# transient of the follower at AGREE_FREQ: tolerances, then all halved for the resolution;
+# trapezoidal, since gear's damping of the sine moved the shift by 7 % at 100 points a cycle
+TRAN_METHOD = "trap"
 TRAN_BASE = {"reltol": 1e-6, "abstol": 1e-14, "vntol": 1e-9, "chgtol": 1e-17, "ppc": 100}
 TRAN_CYCLES = 2500             # record, cycles of AGREE_FREQ
 TRAN_WINDOW = 200              # judged window at the end, cycles
@@ -283,7 +285,7 @@ def tran_deck(header, netlist, amp, scale, tag):
     tstop = TRAN_CYCLES * per
     lines = ["JUJAR model: follower transient", f".include {header}", f".include {netlist}"]
     lines += follower_text(netlist)
-    lines += ["vfb out fb dc 0", f".option {opts}", ".control", "op",
+    lines += ["vfb out fb dc 0", f".option {opts} method={TRAN_METHOD}", ".control", "op",
               "let vddv = v(vsup_src)", "set vddv = \"$&vddv\"",
               f"alter @vsup[sin] = [ $vddv {amp:g} {AGREE_FREQ:g} 0 ]",
               "save out",
