@@ -658,3 +658,53 @@ extracted blocks. The largest moves: the input-induced shift at 1 MHz, 108.3 / 9
 missed); the channel's output offset, +20.5 / +44.1 / +19.4 to +15.9 / +12.8 / -16.6 mV; and the
 baseline row, 43.1 / 143.3 / 27.3 to 46.0 / 122.0 / 36.1 uV. The follower's phase margin fell by
 under 0.5 deg.
+
+### Planted faults
+`signoff/jujar.toml` plants two faults in copies of the project: `ref_no_startup` (section 4)
+and `pair_body_vdd`; `signoff/ota.toml` plants `pair_unit_crossed`, which LVS catches.
+`pair_body_vdd` (`tests/faults/pair_body_vdd.patch`) puts the input pair's bodies on `vdd` in
+place of the tail `nw`: in the cell, and in the layout, where the pair's ntap ring goes to `vdd`
+through a Metal3 riser and the pair's sources, the tail's riser and the gate-to-tail capacitors'
+top plates meet on a Metal2 bus in each row. After `patch -p1` and `make -B layout merged` in a
+copy, the netgen comparison that `signoff sim` runs matched the extracted copy to the patched cell
+uniquely; the kit's KLayout DRC deck (main table, density and extra rules off) found no violation
+in the patched GDS, as in the unpatched one; `layout/rules.py` passed. The benches still hang
+`jujar_nwell` on `nw`, so in the copy the tail keeps a well junction that the patched layout has
+on `vdd`.
+
+Figures of `signoff sim signoff/jujar.toml BENCH --corner C --samples 0 -j 1` on the extracted
+OTA, unpatched, then patched (2026-12-25). Unpatched figures marked (R) are the README's, from the
+CI run, as absolute values; the rest are from runs of the unpatched project the same day.
+
+| figure (bench) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| shift_input_high, signed at 1 MHz (uV, `emi_input_high`) | -130.4 / +1092.1 | -116.0 / +1017.5 | -156.5 / +1103.5 |
+| input-induced shift at 1 MHz, signed (uV, `emi_input`) | -132.0 / +1027.7 | 110.8 (R) / +996.7 | 156.7 (R) / +1024.1 |
+| input-induced shift at 10 MHz (uV, `emi_input`) | 16.7 / 84.9 | 16.9 (R) / 78.9 | 17.0 (R) / 85.2 |
+| supply-induced shift at 1 MHz, signed (uV, `emi_supply`) | -1.85 / +523.2 | 0.84 (R) / +438.3 | 2.36 (R) / +553.1 |
+| supply-induced shift at 100 MHz, signed (uV, `emi_supply`) | +0.48 / -41.5 | 1.29 (R) / -49.6 | 0.08 (R) / -38.7 |
+| follower phase margin (deg, `follower`) | 75.16 / 77.67 | 80.41 / 83.27 | 67.55 / 69.44 |
+| follower unity-gain frequency (kHz, `follower`) | 434.4 / 415.2 | 326.7 / 308.9 | 600.8 / 580.5 |
+| channel output minus `vref` (mV, `ac`) | +15.9 / +58.2, stops | +12.8 / op fails | -16.6 / -57.9, stops |
+| `pr_rectified` (uV, `pr`) | 24332 / 31587 | | |
+| `startup` (us, `startup`) | 15.50 / 15.50 | | |
+
+In the follower at 0.5 V (the follower deck with its op printed and the loop gain at 1 Hz read,
+in scratch runs on the same netlists, not kept), unpatched / patched at tt / ss_cold / ff_hot: tail
+0.747 / 0.815, 0.807 / 0.848, 0.676 / 0.773 V; the pair's |V_GS| 0.247 / 0.315, 0.307 / 0.348,
+0.176 / 0.273 V, at a source-to-body voltage of 0.38, 0.23 and 0.55 V; the tail device's
+|V_DS| 0.452 / 0.384, 0.273 / 0.232, 0.643 / 0.546 V; loop gain at 1 Hz 72.5 / 72.8, 72.8 / 73.0,
+71.9 / 72.3 dB. In the channel's op at tt the summing nodes rise from 0.636 to 0.699 V and the
+tail from 0.883 to 0.985 V: `xp1`'s net gate current rises from 1.7 to 2.4 pA, and through the
+pseudo-resistors (section 9) that moves the summing nodes and leaves the output 58 mV off.
+
+The patched copy misses shift_input_high at every corner, by 9 % at tt, 2 % at ss_cold and 10 %
+at ff_hot, and shift_input_1meg at tt and ff_hot; the fault is aimed at shift_input_high. One
+reading, not checked apart: with the bodies on the tail the pair's source-to-body voltage stays
+zero while the gate-to-tail capacitors carry the tail with the gates at RF; on `vdd` it swings
+with the tail, common to both devices while their V_GS swings are opposite, and the product
+rectifies into a differential current, with the sign the table shows. The supply-induced shifts
+grow 200 to 500 times but stay under half their 1000 uV rows. The channel benches see the fault
+first, but only as a stop: at tt and ff_hot their liveness check ends the run (output more than
+50 mV from `vref`), and at ss_cold the op does not converge ("timestep too small" at the well
+junction), so their rows have no figure to catch it with.
