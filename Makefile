@@ -132,7 +132,7 @@ datasheet: $(VENV)/bin/python3 layout merged
 	    *) tail -n 3 $(DS)/$$bench.log; echo "datasheet: signoff sim $$bench exited $$status"; exit 1 ;; \
 	  esac; \
 	done
-	$(PYTHON) -m jujar.plots $(DS) doc/img
+	$(PYTHON) -m jujar.plots $(DS) build/records doc/img
 	$(PYTHON) -m jujar.datasheet mim cells/jujar_caps.spice cells/jujar_ota.spice build/gds/jujar_ota.gds build/gds/jujar_ref.gds
 
 pending:

@@ -52,8 +52,8 @@ How to read it:
        and ``jujar_nwell`` (the channel's cell and size). Magic extracts no well capacitance, so
        ``jujar_nwell`` carries the drawn pair well's size, 65.23 um x 31.38 um (design notes,
        section 13).
-     - Benches ``follower``, ``split`` and the three EMI benches use the fixture; ``pr`` hangs
-       the same ``jujar_nwell`` on its own OTA.
+     - Benches ``follower``, ``split``, the three EMI benches and the model bench use the
+       fixture; ``pr`` hangs the same ``jujar_nwell`` on its own OTA.
      - Done: every follower figure is taken with the well junction on the tail.
    * - **DR-3**: the input disturbance splits unequally across the pair at the tail and
        rectifies into ``shift_input_*``.
@@ -100,6 +100,10 @@ How to read it:
        Supply case by at most 0.18 uV; input case 3.87 uV at 1 MHz (-132.0 to -135.9,
        allowance 6.6 uV), 0.22, 0.28 and 0.07 uV above; input case at mid-rail plus 0.1 V
        3.85 uV at 1 MHz (-130.4 to -134.3, allowance 6.52 uV), 0.27, 0.20 and 0.04 uV above.
+       ``model_agreement``: the bench ``model`` runs its own 100 MHz supply transient of the
+       follower at its tolerances and with all of them halved, at every corner in CI, and fails
+       when the move reaches 5 %; ``resolution_pct`` 0.12 / 0.10 / 0.72 % (``signoff sim``,
+       2026-12-25; design notes, section 15).
    * - **DR-7**: the averaging window starts before the reference loop's slow tail has settled,
        so the shift reads low.
      - high
@@ -199,10 +203,15 @@ How to read it:
    * - **R-4**: a 100 mV step on ``elp`` keeps the output out of a 10 mV band for 3.1 s at tt;
        power-up recovery is not recorded.
      - medium
-     - None yet: recovery from power-up and from +-300 mV steps on each lead is to be a
-       recorded datasheet figure at each corner.
-     - Open: no bench records recovery.
-     - Not recorded. Open.
+     - Recovery from power-up and from +-300 mV steps on each lead is a recorded figure at
+       ss_cold and tt: ``benches/recovery.sp`` in its own configuration
+       (``records/records.toml``), outside CI; the datasheet plots it.
+     - ``make recovery`` (ten records, ``jujar/recovery.py`` with ``tests/test_recovery.py``);
+       design notes, section 14.
+     - Recorded (2026-12-25, extracted OTA and reference): every case returns to within 10 mV
+       at tt, the slowest in 21.6 s (+300 mV on ``eln``); at ss_cold -300 mV on ``elp`` and
+       +300 mV on ``eln`` do not return (the output stays 491 mV below ``vref``): open, in
+       ``signoff/pending`` (``recovery_ss_cold``). No record resolves a 1 mV band.
    * - **Case 1** (second review): the start-up row passes a reference that never starts.
      - high
      - ``startup`` reads a failing ``settle_us`` unless the op at the same corner converged

@@ -10,6 +10,7 @@ import numpy as np  # noqa: E402
 
 from jujar import datasheet as ds  # noqa: E402
 from jujar import measure as m  # noqa: E402
+from jujar import recovery as rec  # noqa: E402
 
 SIZE, DPI = (6.4, 4.0), 100      # 640 x 400 px
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
@@ -122,23 +123,47 @@ def shift(model, points, path):
     _save(fig, path)
 
 
+RECOVERY_CASES = (("power_up", "power-up"), ("elp_p300", "elp +300 mV"), ("elp_m300", "elp -300 mV"),
+                  ("eln_p300", "eln +300 mV"), ("eln_m300", "eln -300 mV"))
+RECOVERY_CORNERS = ("ss_cold", "tt")
+
+
 def recovery(records, path):
-    """records: [(label, t in s, output in V), ...], each on its own time axis."""
-    if not records:
+    """records: {corner: [(label, t after the event in s, out - vref in V), ...]}."""
+    if not records or not all(records.values()):
         raise m.MeasureError("no recovery record to plot")
-    fig, ax = plt.subplots(figsize=SIZE)
-    for label, t, out in records:
-        t, out = np.asarray(t, dtype=float), np.asarray(out, dtype=float)
-        if t.shape != out.shape or len(t) < 2:
-            raise m.MeasureError(f"{label}: time and output differ in length or are too short")
-        ax.plot(t, out, label=label)
-    ax.set_xlabel("time (s)")
-    ax.set_ylabel("channel output (V)")
-    ax.set_title("Recovery from power-up and lead steps")
-    ax.grid(True, alpha=0.3)
-    ax.legend()
+    fig, axes = plt.subplots(1, len(records), figsize=SIZE, sharey=True)
+    for ax, (corner, curves) in zip(np.atleast_1d(axes), records.items()):
+        for label, t, out in curves:
+            t, out = np.asarray(t, dtype=float), np.asarray(out, dtype=float)
+            if t.shape != out.shape or len(t) < 2:
+                raise m.MeasureError(f"{label}: time and output differ in length or are too short")
+            keep = t > 0
+            ax.plot(t[keep], 1e3 * out[keep], label=label, lw=1)
+        ax.set_xscale("log")
+        ax.set_xlim(1e-4, None)
+        ax.set_ylim(-600, 600)
+        ax.set_xlabel("time after the event (s)")
+        ax.set_title(corner, fontsize=9)
+        ax.grid(True, alpha=0.3)
+    np.atleast_1d(axes)[0].set_ylabel("out - vref (mV)")
+    np.atleast_1d(axes)[0].legend(fontsize=7)
     fig.tight_layout()
     _save(fig, path)
+
+
+def recovery_records(root):
+    """Each corner's five records of make recovery, as time after the event and out - vref."""
+    records = {}
+    for corner in RECOVERY_CORNERS:
+        records[corner] = []
+        for case, label in RECOVERY_CASES:
+            path = Path(root) / corner / case / "record.txt"
+            print(f"plots: reading {path}")
+            table = m.read_columns(path, ncols=rec.RECORD_COLUMNS)
+            t0 = rec.event_time(table[:, 0], table[:, 6])
+            records[corner].append((label, table[:, 0] - t0, table[:, 1] - table[:, 2]))
+    return records
 
 
 def _each(root, bench, read):
@@ -151,10 +176,10 @@ def _each(root, bench, read):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m jujar.plots RUNS IMG", file=sys.stderr)
+    if len(argv) != 4:
+        print("usage: python3 -m jujar.plots RUNS RECORDS IMG", file=sys.stderr)
         return 2
-    root, img = Path(argv[1]), Path(argv[2])
+    root, records, img = Path(argv[1]), Path(argv[2]), Path(argv[3])
     img.mkdir(parents=True, exist_ok=True)
     try:
         gain_phase(_each(root, "ac", lambda d: ds.bode(m.read_columns(d / "ac.txt", ncols=3))),
@@ -168,8 +193,7 @@ def main(argv):
         points = {case: _each(root, bench, lambda d: ds.emi_points(d / "post.log", "shift"))
                   for case, bench in (("supply", "emi_supply"), ("input", "emi_input"))}
         shift(model, points, img / "shift.png")
-        # recovery(records, img / "recovery.png"): records of make recovery (build/records/),
-        # each (label, t, out), once read here
+        recovery(recovery_records(records), img / "recovery.png")
     except m.MeasureError as error:
         print(f"plots: cannot plot: {error}", file=sys.stderr)
         return 1

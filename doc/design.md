@@ -720,6 +720,11 @@ first, but only as a stop: at tt and ff_hot their liveness check ends the run (o
 50 mV from `vref`), and at ss_cold the op does not converge ("timestep too small" at the well
 junction), so their rows have no figure to catch it with.
 
+The fault moves the model's figures (section 15): `signoff sim signoff/jujar.toml model --corner
+tt` on the patched, extracted copy (2026-12-25) gives a supply-induced shift at 100 MHz of
+-41.30 uV against +0.546 uV unpatched (the bench's own transient: -41.45 uV, `agree_pct` 0.36),
+a low corner of 0.76 Hz against 1.44 Hz, and a gain of 39.83 dB against 39.82 dB.
+
 ## 14. Recovery records (`make recovery`, outside CI)
 
 The design review's R-4 asks for the channel's recovery from power-up and from +300 mV and
@@ -830,3 +835,100 @@ measured (the ten 1 mV figures and the two 10 mV figures of the records that did
 - Power-up: the output reaches `vref` within milliseconds of the ramp; the summing nodes then
   climb to their pseudo-resistors' drops (about 36 mV at tt) over tens of seconds, and the output
   creeps with them by about 10 mV.
+
+## 15. Model (`jujar/model.py`, bench `model`)
+
+The model gives the channel's gain and band, its input-referred noise and the follower's rectified
+shift under a disturbance on the supply or the input, from block runs at the same corner. The
+command bench `model` (`python3 -m jujar.modelbench`) runs those blocks on the netlists that the
+sign-off simulates (extracted OTA and reference, schematic pseudo-resistor and capacitors),
+writes every parameter to `model_params.json` in its run folder, evaluates the model, and
+compares it with its own transient of the follower. Nothing in the model is typed in from an
+earlier run: its only fixed inputs are the disturbance (50 mV peak through 50 ohm), the
+electrode (read from `benches/fixtures/electrode.spice`) and the central-difference step.
+
+### Gain and band
+H(f) = -(Cin / Cf) s r Cf / (1 + s r Cf) / (1 + 1 / (A(f) beta)), beta = Cf / (Cin + Cf + Cp).
+- A(f): the OTA's open-loop gain, from a double-injection .ac of the follower fixture
+  (`benches/model/ota.sp`, beta = 1), with the input at the summing nodes' level, 0.1 Hz to 1 GHz.
+- Cin and Cf: an .ac of `jujar_caps` at 100 Hz (`benches/model/caps.sp`).
+- Cp: the input device's total gate capacitance (`cgg` of the kit model at that op). The
+  gate-to-tail capacitors and the gate resistors are not in Cp: the model leaves them out.
+- r: the pseudo-resistor's incremental resistance at the inverting node's current
+  (`benches/model/pr.sp`: the OTA as a follower whose input a pseudo-resistor holds, and a copy
+  of the element carrying the inverting input's gate current to the mid-rail, at 1 mHz). The
+  first cut took the non-inverting node's current, 1.64 pA at tt against 1.10 pA at the
+  inverting node; r was then 38.0 GOhm against 22.1 GOhm, and the low corner read 0.84 Hz
+  against the transistors' 1.43 Hz. The feedback element sets the corner.
+- The buffer is not in the model: the loop's gain at 100 Hz is about 70 dB, so its 0.97 moves
+  the gain by under 0.001 dB; its pole lies far above the band.
+
+### Noise
+S_in(f) = S_ota(f) ((Cin + Cf + Cp) / Cin)^2 + 2 q I_sum / (2 pi f Cin)^2
++ 2 x 4 k T Re(Z_lead). S_ota is the follower's input-referred density (same deck, `.noise`
+of `out` against the input source); I_sum is the sum of the magnitudes of every current at both
+summing nodes: each input device's gate-source and gate-drain overlap tunnelling
+(`igs - igcs`, `igd - igcd`), its channel parts (`igcs`, `igcd`) and `igb`, from the kit model
+at the op, and the two pseudo-resistors' currents. Z_lead is a lead's 51 kOhm in parallel with
+its 47 nF; the body lead is common to both sides. The density is integrated from 1 Hz to 1 kHz.
+
+### Rectified shift, second order
+For every kit device of the follower with a DC current (39 at each corner: MOS, rhigh and rppd
+resistors, the well junction; capacitors carry none and dummies with all terminals on one node
+are left out), and for each terminal t:
+
+    dI_t = 1/4 sum_ij d2I_t / dv_i dv_j Re(V_i V_j*)
+
+with V_i the phasor of terminal i less that of the last terminal, from an .ac of the follower
+fixture with 50 mV on the disturbed source (`phasors.sp`, 100 kHz to 1 GHz, ten points a
+decade). The second derivatives are central differences (2 mV steps, 19 points) of each
+device's terminal currents, with a copy of the device alone, every terminal on its own source
+at the op (`curvature.sp`). The currents are solved through the follower's DC network:
+dV_out = sum_n T_n dI_n, T_n being the output's response to 1 A into node n (`transfer.sp`, an
+.ac at 1 mHz for each node). The shift is signed.
+
+### The transistors' figure and its resolution
+The bench runs the follower fixture four times at 100 MHz for 25 us (2500 cycles): zero
+amplitude and 50 mV, each at the base tolerances (trapezoidal rule, reltol 1e-6, abstol 1e-14,
+vntol 1e-9, chgtol 1e-17, tmax one hundredth of a period) and with all of them halved. The
+shift is the loud run's mean over the last 200 whole cycles less the quiet run's, and the same
+200 cycles 5 us earlier must agree within 3 % or 5 nV. `resolution_pct` is the move from the
+base to the halved tolerances, and the bench fails above 5 %; `agree_pct` is
+|model - transistors| / |transistors| with both signed, the transistors' figure being the halved
+run's.
+
+The 100 MHz shift on the supply is the small difference of large parts: the output first moves
+by -26 uV at tt (-39 uV at ss_cold) and the reference's loop, tau about 1.4 us, brings it back
+to +0.57 uV. Gear integration damps the sine at 100 points a cycle by enough to move that
+difference: at ss_cold it read 1.251 uV at those tolerances and 1.335 uV with them halved
+(6.3 %), and halving tmax alone moved it as far. The trapezoidal rule does not damp, and
+moved by 0.1 % (failure notes, "Model bench: the follower transient's resolution").
+
+### Figures (`signoff sim signoff/jujar.toml model --corner C`, 2026-12-25)
+Model beside the transistors. The channel's transistor figures are the README's (CI); the shift's
+are the bench's own transient on the extracted OTA and reference.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain at 100 Hz (dB), model / transistors | 39.82 / 39.73 | 39.81 / 39.72 | 39.73 / 39.53 |
+| low corner (Hz) | 1.44 / 1.43 | 1.10 / 1.06 | 12.71 / 12.07 |
+| high corner (Hz) | 3866 / 3782 | 2478 / 2423 | 6954 / 7002 |
+| noise, 1 Hz to 1 kHz (uVrms) | 5.32 / 5.39 | 5.28 / 5.36 | 6.15 / 6.17 |
+| supply-induced shift at 100 MHz (uV, signed) | +0.546 / +0.565 | +1.324 / +1.346 | +0.193 / +0.188 |
+| `agree_pct` (row: at most 25) | 3.37 | 1.67 | 3.06 |
+| `resolution_pct` (base to halved) | 0.12 | 0.10 | 0.72 |
+
+Where the supply shift comes from at tt (each device's share of the 100 MHz model figure, from
+`model_params.json` of that run): `xref.x19`, the reference's diode-connected NMOS on `vbn`,
++0.640 uV; the OTA's output device `x59` -0.047 uV, its tail `x31` -0.034 uV, its output load
+`x9` +0.019 uV; the rest under 0.02 uV each.
+
+The bench takes 3.4 min a corner alone (tt), most of it the halved transients.
+
+### Tests (`tests/test_model.py`)
+A square-law device whose rectified current is K a^2 / 2 in closed form (amplitude and phase);
+a bilinear device whose mean follows the relative phase (in phase, antiphase, quadrature); a
+device's injections with the reference terminal; signed sums through the transfer impedances;
+a single-pole OTA whose band edges are f_p A0 beta and 1 / (2 pi r Cf); white noise integrated;
+each noise term; a parameter file missing, garbled, lacking a key, with a number given as text,
+or with a curvature of the wrong size, which must fail; and `agree_pct` with opposite signs.

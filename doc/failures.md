@@ -357,3 +357,17 @@ Each was found by the kit's DRC or by LVS through the sign-off and mended in the
   reltol 1e-5 broke the op.
 - **Fix:** open; the records give the 10 mV figure, and the measurement refuses the 1 mV band
   whenever the final value lies more than 0.25 mV from the op's output.
+
+## Model bench: the follower transient's resolution
+- **What failed:** the model bench's 100 MHz supply transient at ss_cold (gear, reltol 1e-6,
+  abstol 1e-14, vntol 1e-9, 100 points a cycle) read 1.251 uV, and 1.335 uV with every tolerance
+  halved: 6.3 %, above the 5 % the bench allows. At reltol 1e-5 and 50 points a cycle it had
+  read 1.366 uV.
+- **Cause:** the shift is +1.3 uV left of a -39 uV first move that the reference's loop takes
+  back; gear's damping of the sine changes the rectified parts by about 0.2 %, which is 6 % of
+  what is left. Scratch runs of 12 us (halving one tolerance at a time) moved it by +0.094 uV for
+  tmax, +0.033 uV for abstol, vntol and chgtol, and +0.009 uV for reltol; starting the sine with a
+  1 us raised-cosine envelope, or at 180 degrees, changed nothing.
+- **Fix:** the bench integrates its transient by the trapezoidal rule: 100 and 200 points a
+  cycle then agree within 0.01 uV, and the halving check moved 0.10 % at ss_cold, 0.12 % at tt,
+  0.72 % at ff_hot.
