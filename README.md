@@ -11,7 +11,10 @@ in its own n-well with the bodies on the tail.
 This is the third cut: every block as hand-written SPICE on the kit's transistors, with the OTA
 and the bias reference drawn in KLayout from the kit's PCells, extracted (capacitance only) and
 put back into every bench of the channel and of the follower. The buffer, the pseudo-resistors
-and the capacitor arrays are simulated as schematics. The Python model is not built.
+and the capacitor arrays are simulated as schematics. A Python model (`jujar/model.py`) gives the
+gain, band, noise and rectified shift from block runs at each corner, and is checked against the
+transistors on the supply-induced shift at 100 MHz. The datasheet, `doc/datasheet.md`, is the
+user guide to the channel, with its figures at each corner and its plots.
 
 ## Block diagram
 
@@ -51,9 +54,9 @@ wall). The column "netlist" says what each bench simulates:
   (not drawn).
 
 The last column gives the same row on the schematic with estimated wire loads, before the blocks
-were drawn (CI run of 2026-12-25 before this one, tt / ss_cold / ff_hot). No figure comes from
-the model, which is not built. The reason and the best figure of each open row stand in
-`signoff/pending`.
+were drawn (CI run of 2026-12-25 before the blocks were drawn, tt / ss_cold / ff_hot). No row's
+figure comes from the model except model_agreement, which compares it with the transistors. The
+reason and the best figure of each open row stand in `signoff/pending`.
 
 | row | limit | netlist | tt | ss_cold | ff_hot | status | schematic before drawing |
 |---|---|---|---|---|---|---|---|
@@ -72,7 +75,7 @@ the model, which is not built. The reason and the best figure of each open row s
 | startup (us) | 0 to 50 | X (reference) | 15.50 | 22.04 | 11.22 | met | 16.0 / 22.4 / 11.0 |
 | function_tt (dB, 40 Hz through the electrodes) | 39 to 41 | XS | 39.84 | | | met | 39.83 |
 | function (dB) | 39 to 41 | XS | 39.84 | 39.85 | 39.31 | met | 39.83 / 39.86 / 39.09 |
-| model_agreement (%) | at most 25 | | | | | open: model not built | |
+| model_agreement (%, model against the transistors, supply-induced shift at 100 MHz) | at most 25 | X | 3.37 | 1.67 | 3.06 | met (e) | |
 | psrr_large_signal (dB), stretch | at least 40 | X | 30.80 | 31.18 | 30.33 | missed, gates nothing | 30.7 / 30.8 / 30.6 |
 | shift_supply_100mv (uV), stretch | at most 1000, tt | X | 7.36 | | | met, gates nothing | 7.86 |
 | offset_mismatch (mV, project, 8 samples at tt) | at most 50 | XS | 12.2 to 22.5 | | | met | 8.7 to 28.1 |
@@ -100,6 +103,22 @@ ss_cold differed by 6 uV. The channel's output sits +15.9 / +12.8 / -16.6 mV fro
 ss_cold / ff_hot). The crossings of the corners (`make crossings`, outside CI) were last run on
 the schematic: the reference, follower and buffer met their rows everywhere, while the channel
 stopped at four of the eleven crossings and missed band_low at six (design notes, section 11).
+(e) The bench `model` runs the model's block runs and its own 100 MHz transient of the follower
+on the extracted OTA and reference, at its tolerances and with all of them halved
+(`resolution_pct`, under 1 % at each corner); model / transistors, signed: +0.546 / +0.565,
++1.324 / +1.346, +0.193 / +0.188 uV (design notes, section 15).
+
+### Model against the transistors
+From the bench `model` (`signoff sim signoff/jujar.toml model --corner C`, 2026-12-25): the
+model's figures beside the rows above (XS, CI).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain at 100 Hz (dB), model / transistors | 39.82 / 39.73 | 39.81 / 39.72 | 39.73 / 39.53 |
+| band_low (Hz) | 1.44 / 1.43 | 1.10 / 1.06 | 12.71 / 12.07 |
+| band_high (Hz) | 3866 / 3782 | 2478 / 2423 | 6954 / 7002 |
+| noise (uVrms) | 5.32 / 5.39 | 5.28 / 5.36 | 6.15 / 6.17 |
+| supply-induced shift at 100 MHz (uV, signed; transistors: the bench's own transient) | +0.546 / +0.565 | +1.324 / +1.346 | +0.193 / +0.188 |
 
 ## Commands
 
@@ -112,6 +131,10 @@ and `signoff` on PATH):
 `make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner; `make emi-resolution` runs the
 resolution check of the EMI shifts outside CI; `make crossings` runs each block's shortest bench
 at the crossings of the corners (`crossings/crossings.toml`) outside CI, about 15 minutes.
+`make recovery` records the channel's recovery from power-up and from +-300 mV lead steps at
+ss_cold and tt (`records/records.toml`, outside CI, about 4 minutes on two cores); `make
+datasheet`, after it, runs the benches behind the datasheet's plots at the three corners and
+draws them into `doc/img/` (about 25 minutes).
 `make layout` builds the drawn blocks' GDS into `build/gds/` (KLayout, with the kit's PCells),
 `make merged` extracts the OTA and merges its parallel fingers into the netlist that the benches
 simulate, and `make rules` measures two of the kit's layout rules on the GDS; `make test` runs
@@ -145,6 +168,8 @@ last line of SIGNOFF OPEN means that everything that failed stands in `signoff/p
 list of unmet figures and parts not built, which CI prints; CI fails on SIGNOFF FAIL or ERROR.
 
 ## Documents
+- `doc/datasheet.md`: the datasheet, a user guide to the channel: ports, supplies, figures at
+  each corner (model, schematic or extracted layout), plots.
 - `doc/design.md`: how the blocks were sized, with the runs behind each number (the summing-node
   budget first).
 - `doc/design_review.rst`: the review table, one row per finding of the design review of the plan

@@ -15,7 +15,8 @@ Every figure below names the run that made it and what it was simulated on:
   isolated well junction at the drawn well's size;
 - extracted and schematic (XS): the same, with the schematics of the buffer, the
   pseudo-resistors and the capacitor arrays, which are not drawn;
-- model: the Python model. It is not built, so its figures read "TBD (model)".
+- model: the Python model (`jujar/model.py`), from block runs at the same corner on the same
+  netlists (bench `model`; design notes, section 15).
 
 ## What is inside
 
@@ -88,20 +89,23 @@ CI.
 From the CI run of 2026-12-25 (`.ci/run`: `signoff run signoff/jujar.toml` whole, SIGNOFF OPEN
 with every unmet row in `signoff/pending`), unless a row names another run. Shifts are absolute
 values; a shift under about 2 uV says only that it is that small (`make emi-resolution`).
-The model column stays empty until the model is built.
+The model column gives the model's figure from the bench `model` of `make datasheet`
+(2026-12-25), at the same corner; the model's supply-induced shift at 100 MHz is compared with
+the bench's own transient of the extracted follower, not with the EMI bench's figure, which lies
+inside that bench's 2 uV resolution.
 
 ### tt: 1.2 V, 27 C
 
 | figure | limit | value | netlist | run | model |
 |---|---|---|---|---|---|
-| gain at 100 Hz (dB) | 39 to 41 | 39.73 | XS | CI | TBD (model) |
-| low -3 dB corner (Hz) | at most 2 | 1.43 | XS | CI | TBD (model) |
-| high -3 dB corner (Hz) | at least 2000 | 3782 | XS | CI | TBD (model) |
-| input-referred noise, 1 Hz to 1 kHz (uVrms) | at most 8 | 5.39 | XS | CI | TBD (model) |
+| gain at 100 Hz (dB) | 39 to 41 | 39.73 | XS | CI | 39.82 |
+| low -3 dB corner (Hz) | at most 2 | 1.43 | XS | CI | 1.44 |
+| high -3 dB corner (Hz) | at least 2000 | 3782 | XS | CI | 3866 |
+| input-referred noise, 1 Hz to 1 kHz (uVrms) | at most 8 | 5.39 | XS | CI | 5.32 |
 | supply current at 1.2 V (uA) | at most 5 | 3.37 | XS | CI | |
-| supply-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 1.85 / 0.53 / 0.48 / 0.05 | X | CI | 100 MHz: TBD (model) |
+| supply-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 1.85 / 0.53 / 0.48 / 0.05 | X | CI | 2.02 / 0.51 / 0.55 / 0.60 |
 | supply-induced shift over 8 mismatch samples (uV) | at most 1000 | 1.41 to 2.26 | X | CI | |
-| input-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 132.0 / 16.7 / 0.88 / 0.16 | X | CI | TBD (model) |
+| input-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 132.0 / 16.7 / 0.88 / 0.16 | X | CI | 140.6 / 16.6 / 1.34 / 0.02 |
 | input-induced shift over 8 mismatch samples (uV) | at most 1000 | 126.6 to 138.3 | X | CI | |
 | input-induced shift, input at mid-rail + 0.1 V (uV) | at most 1000 | 130.4 | X | CI | |
 | supply-induced shift, 100 mV peak (uV, stretch) | at most 1000 | 7.36 | X | CI | |
@@ -114,18 +118,18 @@ The model column stays empty until the model is built.
 | gain at 40 Hz through the electrodes (dB) | 39 to 41 | 39.84 | XS | CI | |
 | output offset from `vref`, 8 mismatch samples (mV) | at most 50 | 12.2 to 22.5 | XS | CI | |
 | pseudo-resistor's rectified shift, 50 mV at 1 MHz (uV) | at most 700 | 24332 (missed) | XS | CI | |
-| model against the extracted OTA, supply-induced shift at 100 MHz (%) | at most 25 | | | | TBD (model) |
+| model against the extracted OTA, supply-induced shift at 100 MHz (%) | at most 25 | 3.37 | X | `model` of `make datasheet` | 3.37 (model +0.546, transistors +0.565 uV; resolution 0.12 %) |
 
 ### ss_cold: ss, 1.08 V, 0 C
 
 | figure | limit | value | netlist | run | model |
 |---|---|---|---|---|---|
-| gain at 100 Hz (dB) | 39 to 41 | 39.72 | XS | CI | TBD (model) |
-| low -3 dB corner (Hz) | at most 2 | 1.06 | XS | CI | TBD (model) |
-| high -3 dB corner (Hz) | at least 2000 | 2423 | XS | CI | TBD (model) |
-| input-referred noise, 1 Hz to 1 kHz (uVrms) | at most 8 | 5.36 | XS | CI | TBD (model) |
-| supply-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 0.84 / 1.28 / 1.29 / 1.07 | X | CI | 100 MHz: TBD (model) |
-| input-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 110.8 / 16.9 / 0.57 / 0.27 | X | CI | TBD (model) |
+| gain at 100 Hz (dB) | 39 to 41 | 39.72 | XS | CI | 39.81 |
+| low -3 dB corner (Hz) | at most 2 | 1.06 | XS | CI | 1.10 |
+| high -3 dB corner (Hz) | at least 2000 | 2423 | XS | CI | 2478 |
+| input-referred noise, 1 Hz to 1 kHz (uVrms) | at most 8 | 5.36 | XS | CI | 5.28 |
+| supply-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 0.84 / 1.28 / 1.29 / 1.07 | X | CI | 1.00 / 1.26 / 1.32 / 1.44 |
+| input-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 110.8 / 16.9 / 0.57 / 0.27 | X | CI | 116.7 / 16.9 / 1.29 / 0.02 |
 | input-induced shift, input at mid-rail + 0.1 V (uV) | at most 1000 | 116.0 | X | CI | |
 | large-signal PSRR, 1 MHz to 1 GHz (dB, stretch) | at least 40 | 31.18 (missed) | X | CI | |
 | channel baseline, 50 mV on VDD, 1 MHz to 1 GHz (uV) | at most 1000 | 122.0 | XS | CI | |
@@ -135,18 +139,18 @@ The model column stays empty until the model is built.
 | reference start-up, 10 us ramp (us) | 0 to 50 | 22.04 | X | CI | |
 | gain at 40 Hz through the electrodes (dB) | 39 to 41 | 39.85 | XS | CI | |
 | pseudo-resistor's rectified shift, 50 mV at 1 MHz (uV) | at most 700 | 26641 (missed) | XS | CI | |
-| model against the extracted OTA, supply-induced shift at 100 MHz (%) | at most 25 | | | | TBD (model) |
+| model against the extracted OTA, supply-induced shift at 100 MHz (%) | at most 25 | 1.67 | X | `model` of `make datasheet` | 1.67 (model +1.324, transistors +1.346 uV; resolution 0.10 %) |
 
 ### ff_hot: ff, 1.32 V, 70 C
 
 | figure | limit | value | netlist | run | model |
 |---|---|---|---|---|---|
-| gain at 100 Hz (dB) | 39 to 41 | 39.53 | XS | CI | TBD (model) |
-| low -3 dB corner (Hz) | at most 2 | 12.07 (missed) | XS | CI | TBD (model) |
-| high -3 dB corner (Hz) | at least 2000 | 7002 | XS | CI | TBD (model) |
-| input-referred noise, 1 Hz to 1 kHz (uVrms) | at most 8 | 6.17 | XS | CI | TBD (model) |
-| supply-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 2.36 / 0.16 / 0.08 / 0.79 | X | CI | 100 MHz: TBD (model) |
-| input-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 156.7 / 17.0 / 1.95 / 3.31 | X | CI | TBD (model) |
+| gain at 100 Hz (dB) | 39 to 41 | 39.53 | XS | CI | 39.73 |
+| low -3 dB corner (Hz) | at most 2 | 12.07 (missed) | XS | CI | 12.71 |
+| high -3 dB corner (Hz) | at least 2000 | 7002 | XS | CI | 6954 |
+| input-referred noise, 1 Hz to 1 kHz (uVrms) | at most 8 | 6.17 | XS | CI | 6.15 |
+| supply-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 2.36 / 0.16 / 0.08 / 0.79 | X | CI | 2.43 / 0.17 / 0.19 / 0.21 |
+| input-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 156.7 / 17.0 / 1.95 / 3.31 | X | CI | 169.9 / 16.6 / 1.47 / 0.02 |
 | input-induced shift, input at mid-rail + 0.1 V (uV) | at most 1000 | 156.5 | X | CI | |
 | large-signal PSRR, 1 MHz to 1 GHz (dB, stretch) | at least 40 | 30.33 (missed) | X | CI | |
 | channel baseline, 50 mV on VDD, 1 MHz to 1 GHz (uV) | at most 1000 | 36.1 | XS | CI | |
@@ -156,7 +160,7 @@ The model column stays empty until the model is built.
 | reference start-up, 10 us ramp (us) | 0 to 50 | 11.22 | X | CI | |
 | gain at 40 Hz through the electrodes (dB) | 39 to 41 | 39.31 | XS | CI | |
 | pseudo-resistor's rectified shift, 50 mV at 1 MHz (uV) | at most 700 | no figure (missed) | XS | CI | |
-| model against the extracted OTA, supply-induced shift at 100 MHz (%) | at most 25 | | | | TBD (model) |
+| model against the extracted OTA, supply-induced shift at 100 MHz (%) | at most 25 | 3.06 | X | `model` of `make datasheet` | 3.06 (model +0.193, transistors +0.188 uV; resolution 0.72 %) |
 
 The supply current and the mismatch rows are taken at tt only. The output sits +15.9 / +12.8 /
 -16.6 mV from `vref` at tt / ss_cold / ff_hot. Three rows are missed: the low corner at ff_hot,
@@ -201,12 +205,34 @@ dead state at full supply, is faster at every corner).
 ![Supply- and input-induced shift](img/shift.png)
 
 Supply- and input-induced output DC shift of the follower, signed, 100 kHz to 1 GHz at 50 mV
-peak. Lines: TBD (model), bench `model`. Markers: extracted OTA (X), benches `emi_supply` and
-`emi_input` of `make datasheet`. The grey band is the EMI benches' resolution, 2 uV. This plot
-is drawn only once the model's sweep exists; `make datasheet` stops without it.
+peak through 50 ohm. Lines: model (second-order sum over the devices of the extracted follower),
+bench `model` of `make datasheet`, ten points a decade. Markers: extracted OTA (X), benches
+`emi_supply` and `emi_input` of `make datasheet`. The grey band is the EMI benches' resolution,
+2 uV; below it a marker says only that the shift is that small. At 100 MHz on the supply the
+model bench's own transient, resolved to under 1 %, gives +0.565 / +1.346 / +0.188 uV at tt /
+ss_cold / ff_hot against the model's +0.546 / +1.324 / +0.193 uV.
 
-Recovery from power-up and from +-300 mV lead steps at ss_cold and tt: TBD (its records are not
-made yet).
+![Recovery from power-up and lead steps](img/recovery.png)
+
+Recovery of the channel's output, `out - vref`, after power-up (10 us supply ramp with the
+electrode's 300 mV offset in place) and after +-300 mV steps (10 us edges) on each lead through
+the electrode model, at ss_cold and tt; time after the event, logarithmic. Extracted OTA and
+reference, schematic for the rest (XS): `make recovery` (2026-12-25; design notes, section 14).
+Time to stay within 10 mV of the final value:
+
+| event | ss_cold (s) | tt (s) |
+|---|---|---|
+| power-up | 0.025 | 1.43 |
+| +300 mV on `elp` | 78.2 | 18.2 |
+| -300 mV on `elp` | does not return | 3.88 |
+| +300 mV on `eln` | does not return | 21.6 |
+| -300 mV on `eln` | 1.23 | 0.38 |
+
+A step that drives the output to its low rail (-300 mV on `elp`, +300 mV on `eln`) leaves it
+there for about a second at tt; at ss_cold the channel stays in that state (output 491 mV below
+`vref`, both summing nodes near 0.73 V), and no record shows what brings it back. The cause
+is open (`signoff/pending`, `recovery_ss_cold`). The 1 mV band is not resolved by the
+simulator in any record.
 
 ## Layout
 
