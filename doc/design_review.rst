@@ -132,8 +132,8 @@ How to read it:
      - Seconds per point measured at tt; windows sized by cycle count (10 / 20 / 50 / 200
        cycles); ``minutes = 10`` on the EMI benches; the resolution check is a make target.
      - The CI run's wall time.
-     - One EMI bench at one corner 40 to 105 s; the whole CI run 390 s, ``make test`` 375 s,
-       the spec check 332 s.
+     - One EMI bench at one corner 40 to 105 s; the whole CI run of 2026-12-25 (with the
+       bench ``model``) 26 min 13 s wall, ``make test`` 1550 s, the spec check 1222 s.
    * - **DR-11**: the plan's table of the gate current's null read it 23 to 45 mV too negative:
        the model's channel parts were counted twice.
      - medium

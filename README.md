@@ -43,9 +43,9 @@ user guide to the channel, with its figures at each corner and its plots.
 ## Results
 
 Every locked row and every project row at each corner, from the CI run of 2026-12-25 (`.ci/run`
-on a clean clone with an empty HOME: `signoff/jujar.toml` SIGNOFF OPEN with 23 of 26 spec items
-met and its planted fault caught; `signoff/ota.toml` and `signoff/ref.toml` SIGNOFF PASS, with
-zero DRC errors, an LVS match and the OTA's layout fault caught; `make test` 809 s, 13 min 42 s
+on a clean clone with an empty HOME: `signoff/jujar.toml` SIGNOFF OPEN with 24 of 26 spec items
+met and both its planted faults caught; `signoff/ota.toml` and `signoff/ref.toml` SIGNOFF PASS, with
+zero DRC errors, an LVS match and the OTA's layout fault caught; `make test` 1550 s, 26 min 13 s
 wall). The column "netlist" says what each bench simulates:
 
 - X: the extracted OTA and reference (capacitance only; the OTA with its fingers merged, design
