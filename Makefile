@@ -1,14 +1,4 @@
-# JUJAR recording channel.
-#   make channel        the whole channel at the typical corner; prints its gain (signoff sim)
-#   make test           pytest, then `signoff run` whole on each configuration in signoff/
-#   make sim BENCH=ac CORNER=ss_cold    one bench at one corner while designing
-#   make crossings      each block's shortest bench at every crossing of the corners; build/crossings
-#   make recovery       the channel's recovery from power-up and +-300 mV lead steps at ss_cold and tt; build/records
-#   make layout         the drawn blocks' GDS into build/gds (KLayout scripts in layout/)
-#   make merged         the OTA's extracted netlist with its fingers merged, which the benches simulate
-#   make rules          the project's own measure of two kit rules (LU.b, wide-line space) on them
-#   make datasheet      the datasheet's curves at tt, ss_cold and ff_hot, then its plots into doc/img
-# signoff is a tool this project needs (it is on PATH); only a last line of SIGNOFF PASS is signed off.
+# JUJAR recording channel
 
 VENV := $(CURDIR)/build/venv
 export PATH := $(VENV)/bin:$(PATH)

@@ -3,11 +3,11 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from jujar import phasenet
+from jujar.command import BenchError, ngspice, prepare
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "baseline.sp"
@@ -15,10 +15,6 @@ FIXTURES = ROOT / "benches" / "fixtures"
 # the level above and the well junction: not listed cells, so not in signoff's netlist
 OWN_CELLS = ("jujar_nwell", "jujar_channel")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
-class BenchError(Exception):
-    pass
 
 
 def say(text):
@@ -48,28 +44,10 @@ def deck_lines(deck, header, netlist):
     return out
 
 
-def ngspice(deck, where, env, log_name):
-    with open(where / log_name, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=where, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, env=env)
-        log.write(done.stdout)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice ended with {done.returncode}; see {where / log_name}")
-    return done.stdout
-
-
 def run(env):
-    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not env.get(key):
-            raise BenchError(f"{key} is not set (run as signoff's command bench)")
-    where = Path(env["SIGNOFF_DIR"])
-    header, netlist = Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"])
-    for path in (header, netlist, DECK):
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
-    kit = Path(env.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not kit.is_file():
-        raise BenchError(f"the kit's .spiceinit is not at {kit} (PDK_ROOT)")
+    if not DECK.is_file():
+        raise BenchError(f"{DECK} is missing")
+    where, header, netlist, run_env = prepare(env)
 
     for fixture in FIXTURES.glob("*.spice"):
         shutil.copy(fixture, where / fixture.name)
@@ -83,11 +61,10 @@ def run(env):
     except phasenet.NetlistError as error:
         raise BenchError(str(error)) from error
     say(summary)
-    (where / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
     (where / "run.sp").write_text("\n".join(deck_lines(DECK, header, netlist)) + "\n")
 
     say("ngspice run.sp")
-    output = ngspice("run.sp", where, dict(env, PDK="ihp-sg13g2"), "run.log")
+    output = ngspice("run.sp", where, run_env)
     figures = {}
     for line in output.splitlines():
         match = FIGURE.match(line)

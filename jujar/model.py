@@ -79,7 +79,8 @@ def _check_curve(f, h):
 def input_noise_psd(f, ota_psd, cin, cf, cp, i_shot_sum, r_lead, c_lead, temp_c):
     """Input-referred noise density of the channel, V^2/Hz.
 
-    ota_psd: the OTA's input-referred density at f, times (Cin + Cf + Cp) / Cin.
+    ota_psd: the OTA's input-referred density at f; it reaches the input scaled by
+    ((Cin + Cf + Cp) / Cin)^2.
     i_shot_sum: the magnitudes of every current at both summing nodes (tunnelling parts and the
     pseudo-resistors), whose shot noise 2 q I integrates on the node and reaches the input
     through Cin. r_lead, c_lead: each lead's resistance and its shunt capacitance; the two

@@ -5,8 +5,6 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +13,7 @@ import numpy as np
 from jujar import measure as m
 from jujar import model
 from jujar import phasenet
+from jujar.command import BenchError, ngspice, prepare
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -47,11 +46,8 @@ TRAN_CYCLES = 2500             # record, cycles of AGREE_FREQ
 TRAN_WINDOW = 200              # judged window at the end, cycles
 TRAN_GAP = 500                 # an earlier window this many cycles before it, for the drift
 DRIFT_REL, DRIFT_ABS = 0.03, 5e-9
+LIVE_V = 0.02                  # the follower's output within this of its input at the op
 RESOLUTION_MAX = 5.0           # per cent, base against halved
-
-
-class BenchError(Exception):
-    pass
 
 
 def say(text):
@@ -105,6 +101,25 @@ def block_deck(deck, header, netlist, vin_dc=None):
             continue
         out.append(line)
     return out
+
+
+def live_control(what):
+    """Control lines after the follower's op: ngspice quits 1 unless the output sits at the
+    input's level and the reference's current lies inside its window."""
+    return ["let live_dv = abs(v(out) - v(level))",
+            "let live_i = 1e9 * i(vrefsense)",
+            "let live = 0",
+            f"if live_dv < {LIVE_V:g}",
+            "  if live_i > v(refsense_lo)",
+            "    if live_i < v(refsense_hi)",
+            "      let live = 1",
+            "    end",
+            "  end",
+            "end",
+            "if live < 1",
+            f"  echo \"{what}: the follower is dead or out of window at the op\"",
+            "  quit 1",
+            "end"]
 
 
 def top_instances(lines):
@@ -231,16 +246,6 @@ def electrode():
 
 # ---- runs ----
 
-def ngspice(deck_name, where, env):
-    log = where / (Path(deck_name).stem + ".log")
-    done = subprocess.run(["ngspice", "-b", deck_name], cwd=where, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True, env=env)
-    log.write_text(done.stdout)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice {deck_name} ended with {done.returncode}; see {log}")
-    return done.stdout
-
-
 def figures(text, names):
     found = {}
     for line in text.splitlines():
@@ -285,8 +290,9 @@ def tran_deck(header, netlist, amp, scale, tag):
     tstop = TRAN_CYCLES * per
     lines = ["JUJAR model: follower transient", f".include {header}", f".include {netlist}"]
     lines += follower_text(netlist)
-    lines += ["vfb out fb dc 0", f".option {opts} method={TRAN_METHOD}", ".control", "op",
-              "let vddv = v(vsup_src)", "set vddv = \"$&vddv\"",
+    lines += ["vfb out fb dc 0", f".option {opts} method={TRAN_METHOD}", ".control", "op"]
+    lines += live_control(tag)
+    lines += ["let vddv = v(vsup_src)", "set vddv = \"$&vddv\"",
               f"alter @vsup[sin] = [ $vddv {amp:g} {AGREE_FREQ:g} 0 ]",
               "save out",
               f"tran {tmx:.6g} {tstop:.6g} 0 {tmx:.6g}",
@@ -328,19 +334,7 @@ def agree_pct(model_v, tran_v):
 
 
 def run(env):
-    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not env.get(key):
-            raise BenchError(f"{key} is not set (run as signoff's command bench)")
-    where = Path(env["SIGNOFF_DIR"])
-    header, netlist = Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
-    kit = Path(env.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not kit.is_file():
-        raise BenchError(f"the kit's .spiceinit is not at {kit} (PDK_ROOT)")
-    (where / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\nset numdgt=12\n")
-    run_env = dict(env, PDK="ihp-sg13g2")
+    where, header, netlist, run_env = prepare(env, ["set numdgt=12"])
     temp_c = float(env.get("SIGNOFF_TEMP", "27"))
     lead = electrode()
 
@@ -400,7 +394,8 @@ def run(env):
     say(f"follower phasors, {len(devices)} devices on {len(nodes)} nodes")
     lines = ["JUJAR model: follower phasors", f".include {header}", f".include {netlist}"]
     lines += follower
-    lines += ["vfb out fb dc 0", ".control", "op"] + phasor_control(nodes, SWEEP) + [".endc", ".end"]
+    lines += ["vfb out fb dc 0", ".control", "op"] + live_control("phasors")
+    lines += phasor_control(nodes, SWEEP) + [".endc", ".end"]
     (where / "phasors.sp").write_text("\n".join(lines) + "\n")
     op_all = printed(ngspice("phasors.sp", where, run_env))
     op = {}
@@ -451,7 +446,8 @@ def run(env):
     lines += follower
     lines += ["vfb out fb dc 0"]
     lines += [f"iinj{i} 0 {n} dc 0 ac 0" for i, n in enumerate(nodes)]
-    lines += [".control", "op"] + transfer_control(nodes) + [".endc", ".end"]
+    lines += [".control", "op"] + live_control("transfer") + transfer_control(nodes)
+    lines += [".endc", ".end"]
     (where / "transfer.sp").write_text("\n".join(lines) + "\n")
     out = ngspice("transfer.sp", where, run_env)
     transfer = {}

@@ -2,6 +2,8 @@
 
 import json
 import math
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -234,3 +236,27 @@ def test_resolution_pct_against_the_halved_run():
     assert modelbench.resolution_pct(1.0e-6, 0.95e-6) == pytest.approx(100 * 0.05 / 0.95)
     with pytest.raises(modelbench.BenchError):
         modelbench.resolution_pct(1e-6, 0.0)
+
+
+@pytest.mark.parametrize("vlevel, iref_na, live", [
+    (0.50, 150, True),      # at its level, current inside the window
+    (0.55, 150, False),     # output 50 mV off its input
+    (0.45, 150, False),     # the same, the other way
+    (0.50, 250, False),     # current above the window
+    (0.50, 50, False),      # current below the window
+    (0.50, 0, False),       # reference dead
+])
+def test_the_follower_decks_stop_unless_live_at_the_op(tmp_path, vlevel, iref_na, live):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = ["live case",
+            "vout out 0 dc 0.5", f"vlevel level 0 dc {vlevel}",
+            f"irs 0 a dc {iref_na}n", "vrefsense a 0 dc 0", "rrs a 0 1g",
+            "vlo refsense_lo 0 dc 100", "vhi refsense_hi 0 dc 200",
+            ".control", "op"] + modelbench.live_control("case") + ['echo "went on"', ".endc", ".end"]
+    (tmp_path / "case.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    assert (done.returncode == 0) == live
+    assert ("went on" in done.stdout) == live
+    assert ("case: the follower is dead or out of window" in done.stdout) != live

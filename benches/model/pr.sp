@@ -18,6 +18,7 @@ vamp pn inp dc 0
 vamm out inm dc 0
 xota inp inm out vbp nw vdd 0 jujar_ota
 xnw nw 0 jujar_nwell
+* load, 1 pF at 1.5 fF/um2
 xcl out 0 cap_cmim w=25.8u l=25.8u
 
 * a copy carrying the inverting node's current, b at the mid-rail

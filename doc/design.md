@@ -897,6 +897,12 @@ base to the halved tolerances, and the bench fails above 5 %; `agree_pct` is
 |model - transistors| / |transistors| with both signed, the transistors' figure being the halved
 run's.
 
+Each deck of the follower (phasors, transfer, the four transients) stops the bench unless, at its
+op, the output lies within 20 mV of the input's level and the reference's current lies inside its
+window, as the OTA block's deck does: a dead follower would otherwise give the model and the
+transient the same dead op, and they could agree. The bench's runs share `jujar.command` with the
+`baseline` bench: the run folder's `.spiceinit` (one thread a run) and ngspice's exit status.
+
 The 100 MHz shift on the supply is the small difference of large parts: the output first moves
 by -26 uV at tt (-39 uV at ss_cold) and the reference's loop, tau about 1.4 us, brings it back
 to +0.57 uV. Gear integration damps the sine at 100 points a cycle by enough to move that
