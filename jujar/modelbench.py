@@ -22,6 +22,14 @@ FIXTURES = BENCHES / "fixtures"
 
 # the follower's own cells, not listed in the sign-off's netlist
 OWN_CELLS = ("jujar_nwell",)
+# the fixture's loads of the reference, and the level that their signal pins sit at
+BIAS_LOADS = "bias_loads.spice"
+LOAD_LEVEL = "level"
+# the channel's bias network: its cell, the reference, and what a follower holds of its own
+CHANNEL = ROOT / "cells" / "jujar_channel.spice"
+CHANNEL_CELL = "jujar_channel_open"
+REF_CELL = "jujar_ref"
+NOT_LOADS = ("jujar_ref", "jujar_ota", "jujar_nwell")
 # kit devices with a DC current, by terminal count; the rest carry none
 NONLINEAR = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "rhigh": 3, "rsil": 3,
              "ddnwpsub": 2}
@@ -56,8 +64,9 @@ def say(text):
 
 # ---- decks ----
 
-def follower_text(netlist, vin_dc=None):
-    """The follower fixture with the sign-off's cells in place of its own includes."""
+def follower_text(netlist, vin_dc=None, loads=None):
+    """The follower fixture with the sign-off's cells in place of its own includes, and its
+    loads of the reference written out, or `loads` in their place."""
     out = []
     for line in (FIXTURES / "ota_follower.spice").read_text().splitlines():
         words = line.split()
@@ -67,6 +76,8 @@ def follower_text(netlist, vin_dc=None):
                 out.append(f".include {ROOT / 'cells' / (name + '.spice')}")
             elif words[1].endswith("fixtures/refsense.spice"):
                 out.append(f".include {FIXTURES / 'refsense.spice'}")
+            elif words[1].endswith("fixtures/" + BIAS_LOADS):
+                out += bias_loads() if loads is None else loads
             elif words[1].startswith("../../cells/"):
                 continue
             else:
@@ -76,6 +87,56 @@ def follower_text(netlist, vin_dc=None):
             line = re.sub(r"vin_dc=[^ ]+", f"vin_dc={vin_dc:.9g}", line)
         out.append(line)
     return out
+
+
+def bias_loads():
+    """The fixture's loads of the reference, written out so that the model counts their
+    devices."""
+    lines = (FIXTURES / BIAS_LOADS).read_text().splitlines()
+    for line in lines:
+        if line.split() and line.split()[0].lower() == ".include":
+            raise BenchError(f"{BIAS_LOADS}: an include inside the loads: {line!r}")
+    return lines
+
+
+def channel_loads(text, ref_text, name="jujar_channel.spice"):
+    """The channel's loads of its reference, as a follower's lines: every instance of the
+    channel's cell, other than the reference, the OTA and its well, that reaches the
+    reference's vbp or vbn, with those nets as vbp and vbn, the supplies as vdd and 0, and
+    every other pin at the load level."""
+    subckts = phasenet.parse_subckts(text, name)
+    if CHANNEL_CELL not in subckts:
+        raise BenchError(f"{name}: no .subckt {CHANNEL_CELL}")
+    ref = phasenet.parse_subckts(ref_text, REF_CELL)
+    if REF_CELL not in ref:
+        raise BenchError(f"no .subckt {REF_CELL}")
+    ref_ports = ref[REF_CELL][0]
+    ports, _, body = subckts[CHANNEL_CELL]
+    if "vdd" not in ports or "vss" not in ports:
+        raise BenchError(f"{CHANNEL_CELL}: no vdd or vss port")
+    elements = [phasenet.split_element(line, name, number) for number, line in body]
+    refs = [e for e in elements if e[2] == REF_CELL]
+    if len(refs) != 1:
+        raise BenchError(f"{CHANNEL_CELL}: {len(refs)} instances of {REF_CELL}, not one")
+    if len(refs[0][1]) != len(ref_ports):
+        raise BenchError(f"{refs[0][0]}: {len(refs[0][1])} nodes for the {len(ref_ports)} "
+                         f"ports of {REF_CELL}")
+    at = dict(zip(ref_ports, refs[0][1]))
+    if "vbp" not in at or "vbn" not in at:
+        raise BenchError(f"{REF_CELL}: no vbp or vbn port")
+    nets = {at["vbp"]: "vbp", at["vbn"]: "vbn", "vdd": "vdd", "vss": "0"}
+    nets.update({g: "0" for g in phasenet.GROUND})
+    lines = []
+    for inst, nodes, model_name, params in elements:
+        if inst[0] != "x" or model_name in NOT_LOADS:
+            continue
+        if at["vbp"] not in nodes and at["vbn"] not in nodes:
+            continue
+        mapped = [nets.get(n, LOAD_LEVEL) for n in nodes]
+        lines.append(" ".join([inst, *mapped, model_name, *params]))
+    if not lines:
+        raise BenchError(f"{CHANNEL_CELL}: no load on {at['vbp']} or {at['vbn']}")
+    return lines
 
 
 def block_deck(deck, header, netlist, vin_dc=None):
@@ -283,13 +344,13 @@ def tran_options(scale):
     return " ".join(f"{k}={v:g}" for k, v in o.items()), TRAN_BASE["ppc"] / scale
 
 
-def tran_deck(header, netlist, amp, scale, tag):
+def tran_deck(header, netlist, amp, scale, tag, loads=None):
     per = 1 / AGREE_FREQ
     opts, ppc = tran_options(scale)
     tmx = per / ppc
     tstop = TRAN_CYCLES * per
     lines = ["JUJAR model: follower transient", f".include {header}", f".include {netlist}"]
-    lines += follower_text(netlist)
+    lines += follower_text(netlist, loads=loads)
     lines += ["vfb out fb dc 0", f".option {opts} method={TRAN_METHOD}", ".control", "op"]
     lines += live_control(tag)
     lines += ["let vddv = v(vsup_src)", "set vddv = \"$&vddv\"",
@@ -338,16 +399,19 @@ def run(env):
     temp_c = float(env.get("SIGNOFF_TEMP", "27"))
     lead = electrode()
 
-    # transistor transients, beside the model's runs
+    # transistor transients, beside the model's runs; the last pair's reference carries the
+    # loads that the channel gives it
+    loads = channel_loads(CHANNEL.read_text(), (ROOT / "cells" / f"{REF_CELL}.spice").read_text())
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=4)
     trans = {}
-    for scale, name in ((1.0, "base"), (0.5, "fine")):
+    for scale, name, with_loads in ((1.0, "base", None), (0.5, "fine", None), (1.0, "chan", loads)):
         for amp, kind in ((0.0, "q"), (DIST_AMP, "a")):
             tag = f"tran_{name}_{kind}"
             (where / f"{tag}.sp").write_text(
-                "\n".join(tran_deck(header, netlist, amp, scale, tag)) + "\n")
+                "\n".join(tran_deck(header, netlist, amp, scale, tag, with_loads)) + "\n")
             trans[tag] = pool.submit(ngspice, f"{tag}.sp", where, run_env)
-    say("four follower transients at 100 MHz started (base and halved tolerances)")
+    say("six follower transients at 100 MHz started (base and halved tolerances, and the "
+        "channel's loads on the reference at base tolerances)")
 
     # block runs
     say("pseudo-resistor block")
@@ -510,12 +574,15 @@ def main(argv):
             job.result()
         base, base_drift = tran_shift(where, "tran_base")
         fine, fine_drift = tran_shift(where, "tran_fine")
-        for name, shift, drift in (("base", base, base_drift), ("fine", fine, fine_drift)):
+        chan, chan_drift = tran_shift(where, "tran_chan")
+        for name, shift, drift in (("base", base, base_drift), ("fine", fine, fine_drift),
+                                   ("channel-loaded", chan, chan_drift)):
             if abs(drift) > max(DRIFT_REL * abs(shift), DRIFT_ABS):
                 raise BenchError(f"the {name} transient's shift moved {drift * 1e6:.3g} uV between "
                                  f"windows {TRAN_GAP} cycles apart: not settled")
         res = resolution_pct(base, fine)
         agree = agree_pct(model_shift, fine)
+        agree_chan = agree_pct(model_shift, chan)
     except (BenchError, model.ModelError, m.MeasureError, phasenet.NetlistError) as error:
         print(f"model: FAILED: {error}", file=sys.stderr, flush=True)
         return 1
@@ -533,6 +600,8 @@ def main(argv):
         "tran_drift_fine_uv": fine_drift * 1e6,
         "resolution_pct": res,
         "agree_pct": agree,
+        "tran_shift_channel_uv": chan * 1e6,
+        "agree_channel_pct": agree_chan,
     }
     for name, value in out.items():
         print(f"{name} = {value:.6g}", flush=True)

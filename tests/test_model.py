@@ -4,12 +4,14 @@ import json
 import math
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from jujar import model
 from jujar import modelbench
+from jujar import phasenet
 
 K = 2e-4        # square-law constant, A/V^2
 VT = 0.4        # threshold, V
@@ -260,3 +262,53 @@ def test_the_follower_decks_stop_unless_live_at_the_op(tmp_path, vlevel, iref_na
     assert (done.returncode == 0) == live
     assert ("went on" in done.stdout) == live
     assert ("case: the follower is dead or out of window" in done.stdout) != live
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+REF = "* reference\n.subckt jujar_ref vbp vbn vdd vss\n.ends jujar_ref\n"
+
+
+def test_channel_loads_known_answer():
+    loads = modelbench.channel_loads((CASES / "loads_channel.spice").read_text(), REF)
+    assert loads == ["xprp level level vbp vbn vdd 0 jujar_pr",
+                     "xbuf level level vbn vdd 0 jujar_buf",
+                     "xsense level vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1"]
+
+
+def test_channel_loads_follow_the_reference_port_names():
+    # the reference's ports in the other order: pb is then its vbn, nb its vbp
+    loads = modelbench.channel_loads((CASES / "loads_channel.spice").read_text(),
+                                     (CASES / "loads_ref.spice").read_text())
+    assert loads[0] == "xprp level level vbn vbp vdd 0 jujar_pr"
+    assert loads[1] == "xbuf level level vbp vdd 0 jujar_buf"
+
+
+def test_channel_loads_of_the_product_cell():
+    root = Path(__file__).resolve().parents[1]
+    loads = modelbench.channel_loads((root / "cells" / "jujar_channel.spice").read_text(),
+                                     (root / "cells" / "jujar_ref.spice").read_text())
+    assert loads == ["xprp level level vbp vbn vdd 0 jujar_pr",
+                     "xprm level level vbp vbn vdd 0 jujar_pr",
+                     "xbuf level level vbn vdd 0 jujar_buf"]
+
+
+@pytest.mark.parametrize("case, ref", [
+    ("loads_two_refs.spice", REF),          # two references
+    ("loads_none.spice", REF),              # nothing but the OTA on the bias
+    ("loads_ref.spice", REF),               # no channel cell at all
+    ("loads_channel.spice", "* none\n"),    # no reference cell
+    ("garbled.txt", REF),                   # not a netlist
+])
+def test_channel_loads_fail(case, ref):
+    with pytest.raises((modelbench.BenchError, phasenet.NetlistError)):
+        modelbench.channel_loads((CASES / case).read_text(), ref)
+
+
+def test_follower_takes_the_given_loads_in_place_of_its_own():
+    own = modelbench.follower_text("netlist.spice")
+    fixture = modelbench.bias_loads()
+    swapped = modelbench.follower_text("netlist.spice", loads=["xload level vbp vdd vdd pmos"])
+    assert all(line in own for line in fixture)
+    assert "xload level vbp vdd vdd pmos" in swapped
+    assert not any(line in swapped for line in fixture if line and not line.startswith("*"))
+    assert not any(line.split()[:1] == [".include"] and "bias_loads" in line for line in own)

@@ -1,0 +1,3 @@
+* Reference with vbn first
+.subckt jujar_ref vbn vbp vdd vss
+.ends jujar_ref
