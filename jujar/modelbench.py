@@ -139,6 +139,12 @@ def channel_loads(text, ref_text, name="jujar_channel.spice"):
     return lines
 
 
+def element_lines(lines):
+    """Sorted element lines, comments dropped, words lowercased and single-spaced."""
+    return sorted(" ".join(line.lower().split()) for line in lines
+                  if line.strip() and not line.strip().startswith("*"))
+
+
 def block_deck(deck, header, netlist, vin_dc=None):
     """A deck of benches/model with the sign-off's header and netlist for its includes."""
     lines = deck.read_text().splitlines()
@@ -399,19 +405,26 @@ def run(env):
     temp_c = float(env.get("SIGNOFF_TEMP", "27"))
     lead = electrode()
 
-    # transistor transients, beside the model's runs; the last pair's reference carries the
-    # loads that the channel gives it
+    # transistor transients, beside the model's runs; a third pair, whose reference carries
+    # the loads that the channel gives it, runs only where the fixture's loads differ
     loads = channel_loads(CHANNEL.read_text(), (ROOT / "cells" / f"{REF_CELL}.spice").read_text())
+    runs = [(1.0, "base", None), (0.5, "fine", None)]
+    if element_lines(loads) == element_lines(bias_loads()):
+        say("the fixture's loads of the reference are the channel's: its base transient is the "
+            "channel-loaded follower's")
+    else:
+        say("the fixture's loads of the reference are not the channel's: the channel-loaded "
+            "follower runs apart")
+        runs.append((1.0, "chan", loads))
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=4)
     trans = {}
-    for scale, name, with_loads in ((1.0, "base", None), (0.5, "fine", None), (1.0, "chan", loads)):
+    for scale, name, with_loads in runs:
         for amp, kind in ((0.0, "q"), (DIST_AMP, "a")):
             tag = f"tran_{name}_{kind}"
             (where / f"{tag}.sp").write_text(
                 "\n".join(tran_deck(header, netlist, amp, scale, tag, with_loads)) + "\n")
             trans[tag] = pool.submit(ngspice, f"{tag}.sp", where, run_env)
-    say("six follower transients at 100 MHz started (base and halved tolerances, and the "
-        "channel's loads on the reference at base tolerances)")
+    say(f"{len(trans)} follower transients at 100 MHz started")
 
     # block runs
     say("pseudo-resistor block")
@@ -574,7 +587,9 @@ def main(argv):
             job.result()
         base, base_drift = tran_shift(where, "tran_base")
         fine, fine_drift = tran_shift(where, "tran_fine")
-        chan, chan_drift = tran_shift(where, "tran_chan")
+        apart = "tran_chan_a" in trans
+        chan_tag = "tran_chan" if apart else "tran_base"
+        chan, chan_drift = tran_shift(where, chan_tag)
         for name, shift, drift in (("base", base, base_drift), ("fine", fine, fine_drift),
                                    ("channel-loaded", chan, chan_drift)):
             if abs(drift) > max(DRIFT_REL * abs(shift), DRIFT_ABS):
@@ -600,6 +615,7 @@ def main(argv):
         "tran_drift_fine_uv": fine_drift * 1e6,
         "resolution_pct": res,
         "agree_pct": agree,
+        "channel_follower_apart": 1 if apart else 0,
         "tran_shift_channel_uv": chan * 1e6,
         "agree_channel_pct": agree_chan,
     }

@@ -312,3 +312,19 @@ def test_follower_takes_the_given_loads_in_place_of_its_own():
     assert "xload level vbp vdd vdd pmos" in swapped
     assert not any(line in swapped for line in fixture if line and not line.startswith("*"))
     assert not any(line.split()[:1] == [".include"] and "bias_loads" in line for line in own)
+
+
+def test_element_lines_ignore_comments_case_spacing_and_order():
+    a = ["* loads", "xA  level level vbp vbn vdd 0 jujar_pr", "", "xb level level vbn vdd 0 jujar_buf"]
+    b = ["xb level level vbn vdd 0 JUJAR_BUF", "xa level level vbp  vbn vdd 0 jujar_pr"]
+    assert modelbench.element_lines(a) == modelbench.element_lines(b)
+    c = ["xb level level vbn vdd 0 jujar_buf", "xa level level vbn vbp vdd 0 jujar_pr"]
+    assert modelbench.element_lines(a) != modelbench.element_lines(c)
+    assert modelbench.element_lines(a) != modelbench.element_lines(a[:2])
+
+
+def test_the_fixture_carries_the_channel_loads():
+    root = Path(__file__).resolve().parents[1]
+    loads = modelbench.channel_loads((root / "cells" / "jujar_channel.spice").read_text(),
+                                     (root / "cells" / "jujar_ref.spice").read_text())
+    assert modelbench.element_lines(loads) == modelbench.element_lines(modelbench.bias_loads())
