@@ -96,14 +96,15 @@ How to read it:
        1 MHz (-108.3 to -111.6, allowance 5.42 uV), 0.71 uV at 10 MHz, 1.13 uV at 100 MHz,
        0.33 uV at 1 GHz; input case at mid-rail plus 0.1 V 3.26 uV at 1 MHz (-107.4 to -110.7,
        allowance 5.37 uV), 0.77, 0.77 and 0.27 uV above. Again on the extracted OTA and
-       reference (2026-12-25, after the CI run on them): every shift holds.
+       reference (2026-12-25, with the follower's earlier stand-in loads on the reference;
+       not run again on the present follower): every shift holds.
        Supply case by at most 0.18 uV; input case 3.87 uV at 1 MHz (-132.0 to -135.9,
        allowance 6.6 uV), 0.22, 0.28 and 0.07 uV above; input case at mid-rail plus 0.1 V
        3.85 uV at 1 MHz (-130.4 to -134.3, allowance 6.52 uV), 0.27, 0.20 and 0.04 uV above.
        ``model_agreement``: the bench ``model`` runs its own 100 MHz supply transient of the
        follower at its tolerances and with all of them halved, at every corner in CI, and fails
-       when the move reaches 5 %; ``resolution_pct`` 0.12 / 0.10 / 0.72 % (``signoff sim``,
-       2026-12-25; design notes, section 15).
+       when the move reaches 5 %; ``resolution_pct`` 0.11 / 0.04 / 1.29 % (``signoff sim``,
+       2026-12-26; design notes, section 15).
    * - **DR-7**: the averaging window starts before the reference loop's slow tail has settled,
        so the shift reads low.
      - high
@@ -230,3 +231,15 @@ How to read it:
        is built. The project's own row ``pr_rectified`` (at most 700 uV, every corner) holds it.
      - Bench ``pr`` (``rect_shift_uv``) and row ``pr_rectified`` at every corner in CI.
      - 23893 / 30609 / 1320 uV with 50 mV peak at 1 MHz. Missed. Open, in ``signoff/pending``.
+   * - **Model loads**: the model's supply shift at 100 MHz missed the channel-loaded follower
+       by 42 %.
+     - high
+     - Fixture's reference carries the channel's pseudo-resistors and buffer.
+     - Project row ``model_channel_loads``.
+     - 1.49 / 0.60 / 6.26 %, met (CI).
+   * - **Stated corners**: ``band_low`` also fails at tt, 1.32 V, 70 C and ss, 1.32 V, 0 C;
+       the 122 uV baseline bound holds at three corners only.
+     - medium
+     - Documents name those corners.
+     - None here.
+     - Open, under ``band_low``.

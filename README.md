@@ -49,13 +49,16 @@ zero DRC errors, an LVS match and the OTA's layout fault caught; `make test` 155
 wall). The column "netlist" says what each bench simulates:
 
 - X: the extracted OTA and reference (capacitance only; the OTA with its fingers merged, design
-  notes section 13) and the well junction `jujar_nwell` at the drawn well's size.
+  notes section 13) and the well junction `jujar_nwell` at the drawn well's size; the reference
+  also carries the schematics of the channel's two pseudo-resistors and its buffer, as in
+  `jujar_channel`.
 - XS: the same, with the schematics of the buffer, the pseudo-resistors and the capacitor arrays
   (not drawn).
 
 The last column gives the same row on the schematic with estimated wire loads, before the blocks
-were drawn (CI run of 2026-12-25 before the blocks were drawn, tt / ss_cold / ff_hot). No row's
-figure comes from the model except model_agreement, which compares it with the transistors. The
+were drawn (CI run of 2026-12-25 before the blocks were drawn, tt / ss_cold / ff_hot; the X rows
+then had stand-in loads on the reference, design notes section 15). No row's figure comes from the
+model except model_agreement and model_channel_loads, which compare it with the transistors. The
 reason and the best figure of each open row stand in `signoff/pending`.
 
 | row | limit | netlist | tt | ss_cold | ff_hot | status | schematic before drawing |
@@ -65,9 +68,9 @@ reason and the best figure of each open row stand in `signoff/pending`.
 | band_high (Hz) | at least 2000 | XS | 3782 | 2423 | 7002 | met | 3802 / 2418 / 7185 |
 | noise (uVrms, 1 Hz to 1 kHz, input) | at most 8 | XS | 5.39 | 5.36 | 6.17 | met | 5.47 / 5.38 / 6.62 |
 | supply_current (uA) | at most 5, tt only | XS | 3.37 | | | met | 3.38 |
-| shift_supply_1meg / 10meg / 100meg / 1g (uV) | at most 1000 each | X | 1.85 / 0.53 / 0.48 / 0.05 | 0.84 / 1.28 / 1.29 / 1.07 | 2.36 / 0.16 / 0.08 / 0.79 | met (c) | 1MHz: 1.97 / 1.26 / 2.18 |
+| shift_supply_1meg / 10meg / 100meg / 1g (uV) | at most 1000 each | X | 1.20 / 0.36 / 0.38 / 0.41 | 0.49 / 0.84 / 0.88 / 0.86 | 1.64 / 0.12 / 0.13 / 0.11 | met (c) | 1MHz: 1.97 / 1.26 / 2.18 |
 | shift_supply_mismatch (uV, 8 samples at tt) | at most 1000 | X | 1.41 to 2.26 | | | met | 1.70 to 2.18 |
-| shift_input_1meg / 10meg / 100meg / 1g (uV) | at most 1000 each | X | 132.0 / 16.7 / 0.88 / 0.16 | 110.8 / 16.9 / 0.57 / 0.27 | 156.7 / 17.0 / 1.95 / 3.31 | met (c) | 1MHz: 108.3 / 91.0 / 129.5 |
+| shift_input_1meg / 10meg / 100meg / 1g (uV) | at most 1000 each | X | 132.0 / 16.7 / 0.88 / 0.16 | 110.8 / 16.9 / 0.57 / 0.27 | 156.6 / 17.0 / 1.95 / 3.32 | met (c) | 1MHz: 108.3 / 91.0 / 129.5 |
 | shift_input_mismatch (uV, 8 samples at tt) | at most 1000 | X | 126.6 to 138.3 | | | met | 106.6 to 111.5 |
 | follower_pm (deg) | at least 55 | X | 75.16 | 80.41 | 67.55 | met | 75.5 / 80.7 / 67.9 |
 | loop_pm (deg) | at least 55 | XS | 90.36 | 90.56 | 89.61 | met | 90.3 / 90.5 / 89.4 |
@@ -75,8 +78,9 @@ reason and the best figure of each open row stand in `signoff/pending`.
 | startup (us) | 0 to 50 | X (reference) | 15.50 | 22.04 | 11.22 | met | 16.0 / 22.4 / 11.0 |
 | function_tt (dB, 40 Hz through the electrodes) | 39 to 41 | XS | 39.84 | | | met | 39.83 |
 | function (dB) | 39 to 41 | XS | 39.84 | 39.85 | 39.31 | met | 39.83 / 39.86 / 39.09 |
-| model_agreement (%, model against the transistors, supply-induced shift at 100 MHz) | at most 25 | X | 3.37 | 1.67 | 3.06 | met (e) | |
-| psrr_large_signal (dB), stretch | at least 40 | X | 30.80 | 31.18 | 30.33 | missed, gates nothing | 30.7 / 30.8 / 30.6 |
+| model_agreement (%, model against the transistors, supply-induced shift at 100 MHz) | at most 25 | X | 1.38 | 0.64 | 7.47 | met (e) | |
+| model_channel_loads (%, project, the same against the follower loaded as in `jujar_channel`) | at most 25 | X | 1.49 | 0.60 | 6.26 | met (e) | |
+| psrr_large_signal (dB), stretch | at least 40 | X | 32.52 | 32.92 | 31.88 | missed, gates nothing | 30.7 / 30.8 / 30.6 |
 | shift_supply_100mv (uV), stretch | at most 1000, tt | X | 7.36 | | | met, gates nothing | 7.86 |
 | offset_mismatch (mV, project, 8 samples at tt) | at most 50 | XS | 12.2 to 22.5 | | | met | 8.7 to 28.1 |
 | shift_input_high (uV, project, input at mid-rail + 0.1 V) | at most 1000 | X | 130.4 | 116.0 | 156.5 | met | 107.4 / 96.9 / 130.4 |
@@ -88,37 +92,43 @@ reason and the best figure of each open row stand in `signoff/pending`.
 Every row met on the schematic is met on the extracted blocks. The input-induced shift at 1 MHz
 grew by about a fifth (108 to 132 uV at tt): the extraction adds wiring capacitance, and the
 gate-to-tail coupling is not quite symmetric (design notes, section 13). (a) The input device's
-gate current at ff_hot (-18 pA in this run) runs through the pseudo-resistor's PMOS side at
-about 2.2 GOhm; three levers are recorded in `doc/failures.md`. (b) A saturating element
-rectifies a 50 mV sine across it; the plan puts this on an RF filter on the leads, after the
-specification is built. At ff_hot the bench's rectified current did not settle within its record
-(22 fA of drift), so it printed its no-figure value. (c) Shifts below about 2 uV lie inside the
-movement that the resolution check (`make emi-resolution`: tmax halved and reltol 1e-5 at tt,
-run on the extracted blocks after this CI run) allows: they say only that the shift is that
-small. Every signed shift held its allowance there (review table, DR-6). (d) From the phase-averaged network of the channel (design
-notes, section 12), floor 0.007 to 0.15 uV; the input pair stands apart, its channel's share
-being the `shift_supply_*` rows and its gate current's share, below the kit model's resolution,
-estimated at about 1.5 uV (`baseline_supply_pair` in `signoff/pending`); two converged runs at
-ss_cold differed by 6 uV. The channel's output sits +15.9 / +12.8 / -16.6 mV from `vref` (tt /
-ss_cold / ff_hot). The crossings of the corners (`make crossings`, outside CI) were last run on
-the schematic: the reference, follower and buffer met their rows everywhere, while the channel
-stopped at four of the eleven crossings and missed band_low at six (design notes, section 11).
-(e) The bench `model` runs the model's block runs and its own 100 MHz transient of the follower
-on the extracted OTA and reference, at its tolerances and with all of them halved
-(`resolution_pct`, under 1 % at each corner); model / transistors, signed: +0.546 / +0.565,
-+1.324 / +1.346, +0.193 / +0.188 uV (design notes, section 15).
+gate current at ff_hot (-18 pA in this run) runs through the pseudo-resistor's PMOS side at about
+2.2 GOhm; three levers are recorded in `doc/failures.md`. `band_low` also fails at tt, 1.32 V, 70 C
+and at ss, 1.32 V, 0 C (extracted OTA and reference; these corners are not in the crossings run).
+(b) A saturating element rectifies a 50 mV sine across it; the plan puts this on an RF filter on
+the leads, after the specification is built. At ff_hot the bench's rectified current did not settle
+within its record (22 fA of drift), so it printed its no-figure value. (c) Shifts below about 2 uV
+lie inside the movement that the resolution check (`make emi-resolution`: tmax halved and reltol
+1e-5 at tt) allowed when it was last run, on the extracted blocks with the follower's earlier
+stand-in loads on the reference; it was not run again on the present follower. Such a shift says
+only that it is that small. Every signed shift held its allowance there (review table, DR-6). (d)
+From the phase-averaged network of the channel (design notes, section 12), floor 0.007 to 0.15 uV;
+the input pair stands apart, its channel's share being the `shift_supply_*` rows and its gate
+current's share, below the kit model's resolution, estimated at about 1.5 uV
+(`baseline_supply_pair` in `signoff/pending`); two converged runs at ss_cold differed by 6 uV. The
+channel's output sits +15.9 / +12.8 / -16.6 mV from `vref` (tt / ss_cold / ff_hot). The crossings
+of the corners (`make crossings`, outside CI) were last run on the schematic: the reference,
+follower and buffer met their rows everywhere, while the channel stopped at four of the eleven
+crossings and missed band_low at six (design notes, section 11). (e) The bench `model` runs the
+model's block runs and its own 100 MHz transient of the follower on the extracted OTA and
+reference, at its tolerances and with all of them halved (`resolution_pct` 0.11 / 0.04 / 1.29 %);
+model / transistors, signed: +0.380 / +0.385, +0.886 / +0.881, +0.122 / +0.132 uV (design notes,
+section 15). For model_channel_loads it reads the channel's loads of its reference from
+`jujar_channel_open` at each run; they equal the follower fixture's, so the fixture's base
+transient stands for that follower.
 
 ### Model against the transistors
-From the bench `model` (`signoff sim signoff/jujar.toml model --corner C`, 2026-12-25): the
-model's figures beside the rows above (XS, CI).
+From the bench `model` (`signoff sim signoff/jujar.toml model --corner C`, 2026-12-25 and
+2026-12-26, and the same figures from `make datasheet`): the model's figures beside the rows above
+(XS, CI).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | gain at 100 Hz (dB), model / transistors | 39.82 / 39.73 | 39.81 / 39.72 | 39.73 / 39.53 |
 | band_low (Hz) | 1.44 / 1.43 | 1.10 / 1.06 | 12.71 / 12.07 |
-| band_high (Hz) | 3866 / 3782 | 2478 / 2423 | 6954 / 7002 |
+| band_high (Hz) | 3866 / 3782 | 2478 / 2423 | 6950 / 7002 |
 | noise (uVrms) | 5.32 / 5.39 | 5.28 / 5.36 | 6.15 / 6.17 |
-| supply-induced shift at 100 MHz (uV, signed; transistors: the bench's own transient) | +0.546 / +0.565 | +1.324 / +1.346 | +0.193 / +0.188 |
+| supply-induced shift at 100 MHz (uV, signed; transistors: the bench's own transient) | +0.380 / +0.385 | +0.886 / +0.881 | +0.122 / +0.132 |
 
 ## Commands
 

@@ -4,7 +4,8 @@ JUJAR is one recording channel of a wearable ECG and EEG patch: a capacitive-fee
 of 40 dB between two electrode leads and a 2 pF sample load, in IHP SG13G2 with sg13_lv devices
 only. It runs from 1.08 to 1.32 V and 0 to 70 C on about 3.4 uA. Its main figure is its baseline
 under a 50 mV peak disturbance of 1 MHz to 1 GHz, which must move the output DC by at most 1 mV.
-On the supply, with no decoupling on chip, the channel's output moves by at most 122 uV. On an
+On the supply, with no decoupling on chip, the channel's output moves by at most 122 uV at tt,
+ss_cold and ff_hot; the other crossings of supply and temperature were not run. On an
 electrode lead the OTA moves by at most 157 uV, but the pseudo-resistor rectifies 50 mV at 1 MHz
 across it into 24 to 27 mV: until the leads have an RF filter, which this cut does not hold, you
 must keep such a disturbance off the leads.
@@ -12,7 +13,8 @@ must keep such a disturbance off the leads.
 Every figure below names the run that made it and what it was simulated on:
 
 - extracted (X): the drawn OTA and bias reference, extracted (capacitance only), with the OTA's
-  isolated well junction at the drawn well's size;
+  isolated well junction at the drawn well's size; the reference also carries the schematics of
+  the channel's two pseudo-resistors and its buffer, as in the channel;
 - extracted and schematic (XS): the same, with the schematics of the buffer, the
   pseudo-resistors and the capacitor arrays, which are not drawn;
 - model: the Python model (`jujar/model.py`), from block runs at the same corner on the same
@@ -65,7 +67,7 @@ the kit's `ddnwpsub` junction on it (`jujar_nwell`).
 | electrode, each lead | 51 kOhm in parallel with 47 nF |
 | sample load | 2 pF cap_cmim on `out` |
 | supply current | 3.37 uA at tt (XS, CI run of 2026-12-25) |
-| bias | the channel's own reference; unit current 200.5 / 127.5 / 371.1 nA at tt / ss_cold / ff_hot (`iref_na` of the `ac` bench, XS, `make datasheet` run of 2026-12-25) |
+| bias | the channel's own reference; unit current 200.5 / 127.5 / 371.1 nA at tt / ss_cold / ff_hot (`iref_na` of the `ac` bench, XS, `make datasheet` run of 2026-12-26) |
 
 ## How to run it
 
@@ -90,7 +92,7 @@ From the CI run of 2026-12-25 (`.ci/run`: `signoff run signoff/jujar.toml` whole
 with every unmet row in `signoff/pending`), unless a row names another run. Shifts are absolute
 values; a shift under about 2 uV says only that it is that small (`make emi-resolution`).
 The model column gives the model's figure from the bench `model` of `make datasheet`
-(2026-12-25), at the same corner; the model's supply-induced shift at 100 MHz is compared with
+(2026-12-26), at the same corner; the model's supply-induced shift at 100 MHz is compared with
 the bench's own transient of the extracted follower, not with the EMI bench's figure, which lies
 inside that bench's 2 uV resolution.
 
@@ -103,13 +105,13 @@ inside that bench's 2 uV resolution.
 | high -3 dB corner (Hz) | at least 2000 | 3782 | XS | CI | 3866 |
 | input-referred noise, 1 Hz to 1 kHz (uVrms) | at most 8 | 5.39 | XS | CI | 5.32 |
 | supply current at 1.2 V (uA) | at most 5 | 3.37 | XS | CI | |
-| supply-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 1.85 / 0.53 / 0.48 / 0.05 | X | CI | 2.02 / 0.51 / 0.55 / 0.60 |
+| supply-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 1.20 / 0.36 / 0.38 / 0.41 | X | CI | 1.31 / 0.36 / 0.38 / 0.40 |
 | supply-induced shift over 8 mismatch samples (uV) | at most 1000 | 1.41 to 2.26 | X | CI | |
-| input-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 132.0 / 16.7 / 0.88 / 0.16 | X | CI | 140.6 / 16.6 / 1.34 / 0.02 |
+| input-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 132.0 / 16.7 / 0.88 / 0.16 | X | CI | 140.5 / 16.6 / 1.34 / 0.02 |
 | input-induced shift over 8 mismatch samples (uV) | at most 1000 | 126.6 to 138.3 | X | CI | |
 | input-induced shift, input at mid-rail + 0.1 V (uV) | at most 1000 | 130.4 | X | CI | |
 | supply-induced shift, 100 mV peak (uV, stretch) | at most 1000 | 7.36 | X | CI | |
-| large-signal PSRR, 1 MHz to 1 GHz (dB, stretch) | at least 40 | 30.80 (missed) | X | CI | |
+| large-signal PSRR, 1 MHz to 1 GHz (dB, stretch) | at least 40 | 32.52 (missed) | X | CI | |
 | channel baseline, 50 mV on VDD, 1 MHz to 1 GHz (uV) | at most 1000 | 46.0 | XS | CI | |
 | follower phase margin (deg) | at least 55 | 75.16 | X | CI | |
 | loop phase margin (deg) | at least 55 | 90.36 | XS | CI | |
@@ -118,7 +120,8 @@ inside that bench's 2 uV resolution.
 | gain at 40 Hz through the electrodes (dB) | 39 to 41 | 39.84 | XS | CI | |
 | output offset from `vref`, 8 mismatch samples (mV) | at most 50 | 12.2 to 22.5 | XS | CI | |
 | pseudo-resistor's rectified shift, 50 mV at 1 MHz (uV) | at most 700 | 24332 (missed) | XS | CI | |
-| model against the extracted OTA, supply-induced shift at 100 MHz (%) | at most 25 | 3.37 | X | `model` of `make datasheet` | 3.37 (model +0.546, transistors +0.565 uV; resolution 0.12 %) |
+| model against the extracted OTA, supply-induced shift at 100 MHz (%) | at most 25 | 1.38 | X | `model` of `make datasheet` | 1.38 (model +0.380, transistors +0.385 uV; resolution 0.11 %) |
+| the same against the follower loaded as in `jujar_channel` (%) | at most 25 | 1.49 | X | `model` of `make datasheet` | 1.49 (transistors +0.386 uV, base tolerances) |
 
 ### ss_cold: ss, 1.08 V, 0 C
 
@@ -128,10 +131,10 @@ inside that bench's 2 uV resolution.
 | low -3 dB corner (Hz) | at most 2 | 1.06 | XS | CI | 1.10 |
 | high -3 dB corner (Hz) | at least 2000 | 2423 | XS | CI | 2478 |
 | input-referred noise, 1 Hz to 1 kHz (uVrms) | at most 8 | 5.36 | XS | CI | 5.28 |
-| supply-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 0.84 / 1.28 / 1.29 / 1.07 | X | CI | 1.00 / 1.26 / 1.32 / 1.44 |
-| input-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 110.8 / 16.9 / 0.57 / 0.27 | X | CI | 116.7 / 16.9 / 1.29 / 0.02 |
+| supply-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 0.49 / 0.84 / 0.88 / 0.86 | X | CI | 0.58 / 0.84 / 0.89 / 0.94 |
+| input-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 110.8 / 16.9 / 0.57 / 0.27 | X | CI | 116.9 / 17.0 / 1.30 / 0.02 |
 | input-induced shift, input at mid-rail + 0.1 V (uV) | at most 1000 | 116.0 | X | CI | |
-| large-signal PSRR, 1 MHz to 1 GHz (dB, stretch) | at least 40 | 31.18 (missed) | X | CI | |
+| large-signal PSRR, 1 MHz to 1 GHz (dB, stretch) | at least 40 | 32.92 (missed) | X | CI | |
 | channel baseline, 50 mV on VDD, 1 MHz to 1 GHz (uV) | at most 1000 | 122.0 | XS | CI | |
 | follower phase margin (deg) | at least 55 | 80.41 | X | CI | |
 | loop phase margin (deg) | at least 55 | 90.56 | XS | CI | |
@@ -139,7 +142,8 @@ inside that bench's 2 uV resolution.
 | reference start-up, 10 us ramp (us) | 0 to 50 | 22.04 | X | CI | |
 | gain at 40 Hz through the electrodes (dB) | 39 to 41 | 39.85 | XS | CI | |
 | pseudo-resistor's rectified shift, 50 mV at 1 MHz (uV) | at most 700 | 26641 (missed) | XS | CI | |
-| model against the extracted OTA, supply-induced shift at 100 MHz (%) | at most 25 | 1.67 | X | `model` of `make datasheet` | 1.67 (model +1.324, transistors +1.346 uV; resolution 0.10 %) |
+| model against the extracted OTA, supply-induced shift at 100 MHz (%) | at most 25 | 0.64 | X | `model` of `make datasheet` | 0.64 (model +0.886, transistors +0.881 uV; resolution 0.04 %) |
+| the same against the follower loaded as in `jujar_channel` (%) | at most 25 | 0.60 | X | `model` of `make datasheet` | 0.60 (transistors +0.881 uV, base tolerances) |
 
 ### ff_hot: ff, 1.32 V, 70 C
 
@@ -147,12 +151,12 @@ inside that bench's 2 uV resolution.
 |---|---|---|---|---|---|
 | gain at 100 Hz (dB) | 39 to 41 | 39.53 | XS | CI | 39.73 |
 | low -3 dB corner (Hz) | at most 2 | 12.07 (missed) | XS | CI | 12.71 |
-| high -3 dB corner (Hz) | at least 2000 | 7002 | XS | CI | 6954 |
+| high -3 dB corner (Hz) | at least 2000 | 7002 | XS | CI | 6950 |
 | input-referred noise, 1 Hz to 1 kHz (uVrms) | at most 8 | 6.17 | XS | CI | 6.15 |
-| supply-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 2.36 / 0.16 / 0.08 / 0.79 | X | CI | 2.43 / 0.17 / 0.19 / 0.21 |
-| input-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 156.7 / 17.0 / 1.95 / 3.31 | X | CI | 169.9 / 16.6 / 1.47 / 0.02 |
+| supply-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 1.64 / 0.12 / 0.13 / 0.11 | X | CI | 1.71 / 0.11 / 0.12 / 0.13 |
+| input-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 156.6 / 17.0 / 1.95 / 3.32 | X | CI | 170.2 / 16.7 / 1.47 / 0.02 |
 | input-induced shift, input at mid-rail + 0.1 V (uV) | at most 1000 | 156.5 | X | CI | |
-| large-signal PSRR, 1 MHz to 1 GHz (dB, stretch) | at least 40 | 30.33 (missed) | X | CI | |
+| large-signal PSRR, 1 MHz to 1 GHz (dB, stretch) | at least 40 | 31.88 (missed) | X | CI | |
 | channel baseline, 50 mV on VDD, 1 MHz to 1 GHz (uV) | at most 1000 | 36.1 | XS | CI | |
 | follower phase margin (deg) | at least 55 | 67.55 | X | CI | |
 | loop phase margin (deg) | at least 55 | 89.61 | XS | CI | |
@@ -160,21 +164,24 @@ inside that bench's 2 uV resolution.
 | reference start-up, 10 us ramp (us) | 0 to 50 | 11.22 | X | CI | |
 | gain at 40 Hz through the electrodes (dB) | 39 to 41 | 39.31 | XS | CI | |
 | pseudo-resistor's rectified shift, 50 mV at 1 MHz (uV) | at most 700 | no figure (missed) | XS | CI | |
-| model against the extracted OTA, supply-induced shift at 100 MHz (%) | at most 25 | 3.06 | X | `model` of `make datasheet` | 3.06 (model +0.193, transistors +0.188 uV; resolution 0.72 %) |
+| model against the extracted OTA, supply-induced shift at 100 MHz (%) | at most 25 | 7.47 | X | `model` of `make datasheet` | 7.47 (model +0.122, transistors +0.132 uV; resolution 1.29 %) |
+| the same against the follower loaded as in `jujar_channel` (%) | at most 25 | 6.26 | X | `model` of `make datasheet` | 6.26 (transistors +0.130 uV, base tolerances) |
 
 The supply current and the mismatch rows are taken at tt only. The output sits +15.9 / +12.8 /
 -16.6 mV from `vref` at tt / ss_cold / ff_hot. Three rows are missed: the low corner at ff_hot,
 where the input devices' gate current (-18 pA) runs through the pseudo-resistor's PMOS side at
 about 2.2 GOhm; the pseudo-resistor's rectified shift, which needs an RF filter on the leads; and
-the large-signal PSRR, a stretch row that gates nothing. The baseline row leaves the input pair's
-rectified gate current apart (about 1.5 uV, estimated). Outside the three corners, at the
-crossings of process, supply and temperature, the channel was last run on the schematic before
-the blocks were drawn: it stopped at four of eleven crossings and missed the low corner at six.
+the large-signal PSRR, a stretch row that gates nothing. `band_low` also fails at tt, 1.32 V, 70 C
+and at ss, 1.32 V, 0 C (extracted OTA and reference; these corners are not in the crossings run).
+The baseline row leaves the input pair's rectified gate current apart (about 1.5 uV, estimated).
+Outside the three corners, at the crossings of process, supply and temperature, the channel was
+last run on the schematic before the blocks were drawn: it stopped at four of eleven crossings and
+missed the low corner at six.
 
 ## Curves
 
 `make datasheet` drew each plot below from its own runs (`signoff sim signoff/jujar.toml BENCH
---corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet/BENCH`, 2026-12-25); every
+--corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet/BENCH`, 2026-12-26); every
 figure that those runs printed equals the CI run's above.
 
 ![Channel gain and phase](img/gain_phase.png)
@@ -209,15 +216,15 @@ peak through 50 ohm. Lines: model (second-order sum over the devices of the extr
 bench `model` of `make datasheet`, ten points a decade. Markers: extracted OTA (X), benches
 `emi_supply` and `emi_input` of `make datasheet`. The grey band is the EMI benches' resolution,
 2 uV; below it a marker says only that the shift is that small. At 100 MHz on the supply the
-model bench's own transient, resolved to under 1 %, gives +0.565 / +1.346 / +0.188 uV at tt /
-ss_cold / ff_hot against the model's +0.546 / +1.324 / +0.193 uV.
+model bench's own transient, resolved to within 1.3 %, gives +0.385 / +0.881 / +0.132 uV at tt /
+ss_cold / ff_hot against the model's +0.380 / +0.886 / +0.122 uV.
 
 ![Recovery from power-up and lead steps](img/recovery.png)
 
 Recovery of the channel's output, `out - vref`, after power-up (10 us supply ramp with the
 electrode's 300 mV offset in place) and after +-300 mV steps (10 us edges) on each lead through
 the electrode model, at ss_cold and tt; time after the event, logarithmic. Extracted OTA and
-reference, schematic for the rest (XS): `make recovery` (2026-12-25; design notes, section 14).
+reference, schematic for the rest (XS): `make recovery` (2026-12-26; design notes, section 14).
 Time to stay within 10 mV of the final value:
 
 | event | ss_cold (s) | tt (s) |

@@ -235,10 +235,11 @@ schematic, with the run that made them.
 ### Follower fixture (`benches/fixtures/ota_follower.spice`)
 The OTA as a unity-gain follower at 0.5 V (parameter `vin_dc`) with a 1 pF cap_cmim load (25.8 um
 square at about 1.5 fF/um2), with the channel's reference, the same `jujar_nwell` junction on the
-OTA's well as in the channel, and the channel's other bias loads: 7 unit NMOS gates on `vbn` (the
-buffer's tail and the pseudo-resistors' replica sinks) and 6 unit PMOS gates on `vbp` beside the
-OTA (the replica sources). The control script reads the input level from node `level`. Used by the
-`follower`, `split` and EMI benches.
+OTA's well as in the channel, and the reference's other loads as the channel places them
+(`benches/fixtures/bias_loads.spice`): its two `jujar_pr` on `vbp` and `vbn` and its `jujar_buf`
+on `vbn`, every signal pin of theirs on node `level`, the input's DC level. The control script
+reads the input level from the same node. Used by the `follower`, `split` and EMI benches and by
+the model bench.
 
 - Parameters, which the including deck may override after the `.include`: `dvdd`, the peak of the
   sine EMF in series with the supply behind 50 ohm (no decoupling on chip); `dvin`, the peak of the
@@ -249,7 +250,7 @@ OTA (the replica sources). The control script reads the input level from node `l
   them (a 0 V source, or the loop-break probe of `follower`).
 - Nodes for the deck: `out`, `fb`, `inp`, `vdd` (the chip's supply pin, after the 50 ohm), `vbp`,
   `vbn`, `nw`, and the refsense fixture's `vrefsense`. Ammeters: `vidd` (the whole fixture:
-  reference, OTA, refsense) and `vidd_ota` (the OTA alone, part of `vidd`'s).
+  reference, OTA, bias loads, refsense) and `vidd_ota` (the OTA alone, part of `vidd`'s).
 
 ### Reference sense (`benches/fixtures/refsense.spice`)
 A kit unit PMOS (4 um / 4 um, the bias interface's unit) with its gate on `vbp` copies the unit
@@ -684,8 +685,10 @@ in the patched GDS, as in the unpatched one; `layout/rules.py` passed. The bench
 on `vdd`.
 
 Figures of `signoff sim signoff/jujar.toml BENCH --corner C --samples 0 -j 1` on the extracted
-OTA, unpatched, then patched (2026-12-25). Unpatched figures marked (R) are the README's, from the
-CI run, as absolute values; the rest are from runs of the unpatched project the same day.
+OTA, unpatched, then patched (2026-12-25), with the follower fixture's earlier stand-in loads on
+the reference (section 15); they were not run again on the present fixture. Unpatched figures
+marked (R) are from the CI run of that day, as absolute values; the rest are from runs of the
+unpatched project the same day.
 
 | figure (bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -721,8 +724,8 @@ first, but only as a stop: at tt and ff_hot their liveness check ends the run (o
 junction), so their rows have no figure to catch it with.
 
 The fault moves the model's figures (section 15): `signoff sim signoff/jujar.toml model --corner
-tt` on the patched, extracted copy (2026-12-25) gives a supply-induced shift at 100 MHz of
--41.30 uV against +0.546 uV unpatched (the bench's own transient: -41.45 uV, `agree_pct` 0.36),
+tt` on the patched, extracted copy (2026-12-26) gives a supply-induced shift at 100 MHz of
+-41.36 uV against +0.380 uV unpatched (the bench's own transient: -41.64 uV, `agree_pct` 0.67),
 a low corner of 0.76 Hz against 1.44 Hz, and a gain of 39.83 dB against 39.82 dB.
 
 ## 14. Recovery records (`make recovery`, outside CI)
@@ -873,8 +876,9 @@ at the op, and the two pseudo-resistors' currents. Z_lead is a lead's 51 kOhm in
 its 47 nF; the body lead is common to both sides. The density is integrated from 1 Hz to 1 kHz.
 
 ### Rectified shift, second order
-For every kit device of the follower with a DC current (39 at each corner: MOS, rhigh and rppd
-resistors, the well junction; capacitors carry none and dummies with all terminals on one node
+For every kit device of the follower with a DC current (54 at each corner: MOS, rhigh and rppd
+resistors, the well junction, the pseudo-resistors and the buffer that load the reference;
+capacitors carry none and dummies with all terminals on one node
 are left out), and for each terminal t:
 
     dI_t = 1/4 sum_ij d2I_t / dv_i dv_j Re(V_i V_j*)
@@ -897,39 +901,59 @@ base to the halved tolerances, and the bench fails above 5 %; `agree_pct` is
 |model - transistors| / |transistors| with both signed, the transistors' figure being the halved
 run's.
 
+### The follower as the channel loads its reference
+The model stands for the channel only if the follower it is drawn from loads `vbp` and `vbn` as
+the channel does: the 100 MHz shift on the supply comes mostly from how `vbn` follows VDD. At each
+run the bench reads the channel's loads of its reference from `jujar_channel_open` in
+`cells/jujar_channel.spice` (every instance other than the reference, the OTA and its well that
+reaches `vbp` or `vbn`; its supplies kept, every other pin on `level`) and compares them with
+`benches/fixtures/bias_loads.spice`. Where they are the same, the fixture's base transient is the
+channel-loaded follower's (`channel_follower_apart = 0`); where they differ, the bench runs that
+follower's quiet and loud transients apart at the base tolerances. `agree_channel_pct` is
+|model - that follower| / |that follower|, held to 25 % by the project row
+`model_channel_loads`. A test (`tests/test_model.py`) holds the fixture's loads equal to the
+channel's.
+
 Each deck of the follower (phasors, transfer, the four transients) stops the bench unless, at its
 op, the output lies within 20 mV of the input's level and the reference's current lies inside its
 window, as the OTA block's deck does: a dead follower would otherwise give the model and the
 transient the same dead op, and they could agree. The bench's runs share `jujar.command` with the
 `baseline` bench: the run folder's `.spiceinit` (one thread a run) and ngspice's exit status.
 
-The 100 MHz shift on the supply is the small difference of large parts: the output first moves
-by -26 uV at tt (-39 uV at ss_cold) and the reference's loop, tau about 1.4 us, brings it back
-to +0.57 uV. Gear integration damps the sine at 100 points a cycle by enough to move that
-difference: at ss_cold it read 1.251 uV at those tolerances and 1.335 uV with them halved
-(6.3 %), and halving tmax alone moved it as far. The trapezoidal rule does not damp, and
+The 100 MHz shift on the supply is the small difference of large parts: on the fixture's
+earlier stand-in loads the output first moved by -26 uV at tt (-39 uV at ss_cold) and the
+reference's loop, tau about 1.4 us, brought it back to +0.57 uV. Gear integration damps the sine
+at 100 points a cycle by enough to move that difference: at ss_cold, on those loads, it read
+1.251 uV at those tolerances and 1.335 uV with them halved (6.3 %), and halving tmax alone moved
+it as far. The trapezoidal rule does not damp, and
 moved by 0.1 % (failure notes, "Model bench: the follower transient's resolution").
 
-### Figures (`signoff sim signoff/jujar.toml model --corner C`, 2026-12-25)
+### Figures (`signoff sim signoff/jujar.toml model --corner C`, 2026-12-25 and 2026-12-26)
 Model beside the transistors. The channel's transistor figures are the README's (CI); the shift's
-are the bench's own transient on the extracted OTA and reference.
+are the bench's own transient on the extracted OTA and reference (the halved run;
+`agree_channel_pct` takes the base run).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | gain at 100 Hz (dB), model / transistors | 39.82 / 39.73 | 39.81 / 39.72 | 39.73 / 39.53 |
 | low corner (Hz) | 1.44 / 1.43 | 1.10 / 1.06 | 12.71 / 12.07 |
-| high corner (Hz) | 3866 / 3782 | 2478 / 2423 | 6954 / 7002 |
+| high corner (Hz) | 3866 / 3782 | 2478 / 2423 | 6950 / 7002 |
 | noise, 1 Hz to 1 kHz (uVrms) | 5.32 / 5.39 | 5.28 / 5.36 | 6.15 / 6.17 |
-| supply-induced shift at 100 MHz (uV, signed) | +0.546 / +0.565 | +1.324 / +1.346 | +0.193 / +0.188 |
-| `agree_pct` (row: at most 25) | 3.37 | 1.67 | 3.06 |
-| `resolution_pct` (base to halved) | 0.12 | 0.10 | 0.72 |
+| supply-induced shift at 100 MHz (uV, signed) | +0.380 / +0.385 | +0.886 / +0.881 | +0.122 / +0.132 |
+| `agree_pct` (row: at most 25) | 1.38 | 0.64 | 7.47 |
+| `agree_channel_pct` (project row: at most 25) | 1.49 | 0.60 | 6.26 |
+| `resolution_pct` (base to halved) | 0.11 | 0.04 | 1.29 |
 
 Where the supply shift comes from at tt (each device's share of the 100 MHz model figure, from
 `model_params.json` of that run): `xref.x19`, the reference's diode-connected NMOS on `vbn`,
-+0.640 uV; the OTA's output device `x59` -0.047 uV, its tail `x31` -0.034 uV, its output load
-`x9` +0.019 uV; the rest under 0.02 uV each.
++0.438 uV; the OTA's output device `x59` -0.050 uV, its output load `x9` +0.016 uV, its tail
+`x31` -0.013 uV, the reference's `x17` +0.012 uV; the rest under 0.01 uV each, the
+pseudo-resistors' and the buffer's devices among them. In the model's phasors `vbn` swings
+7.49 mV at 100 MHz under 50 mV on VDD (tt).
 
-The bench takes 3.4 min a corner alone (tt), most of it the halved transients.
+The bench took 6.0 min alone at ff_hot, most of it the halved transients. The tt and ss_cold
+runs were made before the bench shared the fixture's base transient: they ran the channel-loaded
+follower apart, and its shift equalled the base run's to the last printed digit.
 
 ### Tests (`tests/test_model.py`)
 A square-law device whose rectified current is K a^2 / 2 in closed form (amplitude and phase);

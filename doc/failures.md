@@ -371,3 +371,37 @@ Each was found by the kit's DRC or by LVS through the sign-off and mended in the
 - **Fix:** the bench integrates its transient by the trapezoidal rule: 100 and 200 points a
   cycle then agree within 0.01 uV, and the halving check moved 0.10 % at ss_cold, 0.12 % at tt,
   0.72 % at ff_hot.
+
+## Model bench: the follower's reference carried stand-in loads
+- **What failed:** the model's supply-induced shift at 100 MHz agreed within 3 % with the
+  follower fixture it was drawn from, but missed a follower whose reference carries the loads
+  that `jujar_channel` gives it, two `jujar_pr` and one `jujar_buf`, by 41.6 % at tt: +0.546 uV
+  against +0.386 uV (`signoff sim signoff/jujar.toml model --corner tt`, extracted OTA and
+  reference; project row `model_channel_loads`).
+- **Cause:** the fixture stood in for the pseudo-resistors' replica sources and sinks and the
+  buffer's tail with a 24 um / 4 um PMOS on `vbp` and a 14 um / 4 um NMOS on `vbn`, matched in
+  gate area, with their drains on the rails. The NMOS's gate-drain overlap coupled VDD into `vbn`:
+  in the model's phasors at tt and 100 MHz `vbn` swung 9.06 mV with the stand-ins and 7.49 mV with
+  the channel's loads. The reference's diode-connected NMOS on `vbn` makes most of the shift and
+  rectifies that swing squared: its share fell from +0.640 to +0.438 uV. The model bench took its
+  block runs and its transient from the same fixture, so it compared the model with a follower
+  that the channel never builds.
+- **Fix:** `benches/fixtures/bias_loads.spice` holds the channel's two pseudo-resistors and its
+  buffer, their signal pins on the input level, and every bench of the fixture runs on it. The
+  model bench derives the channel's loads from `jujar_channel_open` at each run; it runs that
+  follower apart wherever the fixture's loads differ, and a test holds them equal. After the fix
+  (same runs, tt / ss_cold / ff_hot): model +0.380 / +0.886 / +0.122 uV against +0.385 / +0.881 /
+  +0.132 uV, `agree_pct` 1.38 / 0.64 / 7.47.
+
+## Documents: the low corner and the supply baseline stated past the corners run
+- **What failed:** the documents called `band_low` met at tt and listed no miss there, and the
+  datasheet gave the channel's supply baseline as at most 122 uV with no corners. At tt, 1.32 V,
+  70 C and at ss, 1.32 V, 0 C (extracted OTA and reference) the low -3 dB corner lies above
+  2 Hz, and at tt, 1.08 V, 0 C the settled baseline under 50 mV on VDD lies above 122 uV, though
+  within the 1 mV row. This project holds no run of these cases.
+- **Cause:** "met at tt" and the 122 uV bound were read off the three corners of CI (tt at 1.2 V
+  and 27 C); the crossings run holds no tt corner at 70 C and no ss corner at 1.32 V and 0 C, and
+  the baseline bench runs at the three corners only.
+- **Fix:** the `band_low` entry of `signoff/pending`, the datasheet and the README name the two
+  corners where the low corner fails; the datasheet bounds the baseline at tt, ss_cold and ff_hot
+  and says that the other crossings were not run.
