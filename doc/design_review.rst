@@ -111,8 +111,8 @@ How to read it:
      - ``tau_slow`` from a 10 mV supply step with 200 ns edges; windows start at least
        7 ``tau_slow`` after the sine; drift judged between two windows ``tau_slow`` apart.
      - ``jujar/emi.py`` with ``tests/test_emi.py``; every EMI run.
-     - ``tau_slow`` 1.12 / 1.62 / 0.92 us; drift at most 0.16 uV in every run, samples included
-       (CI).
+     - ``tau_slow`` 1.60 / 2.28 / 1.32 us; drift at most 0.21 uV in every run, samples included
+       (CI of 2026-12-26).
    * - **DR-8**: the OTA's first-stage output at ff_hot falls below 4 U_T, the mirror leaves
        saturation and the first-stage gain collapses.
      - medium
@@ -133,8 +133,9 @@ How to read it:
      - Seconds per point measured at tt; windows sized by cycle count (10 / 20 / 50 / 200
        cycles); ``minutes = 10`` on the EMI benches; the resolution check is a make target.
      - The CI run's wall time.
-     - One EMI bench at one corner 40 to 105 s; the whole CI run of 2026-12-25 (with the
-       bench ``model``) 26 min 13 s wall, ``make test`` 1550 s, the spec check 1222 s.
+     - One EMI bench at one corner 3.4 to 5.8 min (``make datasheet``, two at once); the whole
+       CI run of 2026-12-26 34 min 34 s wall, ``make test`` 2050 s, the spec check 1648 s: over
+       30 minutes, open (``ci_time`` in ``signoff/pending``).
    * - **DR-11**: the plan's table of the gate current's null read it 23 to 45 mV too negative:
        the model's channel parts were counted twice.
      - medium

@@ -42,11 +42,11 @@ user guide to the channel, with its figures at each corner and its plots.
 
 ## Results
 
-Every locked row and every project row at each corner, from the CI run of 2026-12-25 (`.ci/run`
-on a clean clone with an empty HOME: `signoff/jujar.toml` SIGNOFF OPEN with 24 of 26 spec items
+Every locked row and every project row at each corner, from the CI run of 2026-12-26 (`.ci/run`
+on a clean clone with an empty HOME: `signoff/jujar.toml` SIGNOFF OPEN with 25 of 27 spec items
 met and both its planted faults caught; `signoff/ota.toml` and `signoff/ref.toml` SIGNOFF PASS, with
-zero DRC errors, an LVS match and the OTA's layout fault caught; `make test` 1550 s, 26 min 13 s
-wall). The column "netlist" says what each bench simulates:
+zero DRC errors, an LVS match and the OTA's layout fault caught; `make test` 2050 s, 34 min 34 s
+wall, over the 30 minutes that CI aims at: `ci_time` in `signoff/pending`). The column "netlist" says what each bench simulates:
 
 - X: the extracted OTA and reference (capacitance only; the OTA with its fingers merged, design
   notes section 13) and the well junction `jujar_nwell` at the drawn well's size; the reference
@@ -69,9 +69,9 @@ reason and the best figure of each open row stand in `signoff/pending`.
 | noise (uVrms, 1 Hz to 1 kHz, input) | at most 8 | XS | 5.39 | 5.36 | 6.17 | met | 5.47 / 5.38 / 6.62 |
 | supply_current (uA) | at most 5, tt only | XS | 3.37 | | | met | 3.38 |
 | shift_supply_1meg / 10meg / 100meg / 1g (uV) | at most 1000 each | X | 1.20 / 0.36 / 0.38 / 0.41 | 0.49 / 0.84 / 0.88 / 0.86 | 1.64 / 0.12 / 0.13 / 0.11 | met (c) | 1MHz: 1.97 / 1.26 / 2.18 |
-| shift_supply_mismatch (uV, 8 samples at tt) | at most 1000 | X | 1.41 to 2.26 | | | met | 1.70 to 2.18 |
+| shift_supply_mismatch (uV, 8 samples at tt) | at most 1000 | X | 1.02 to 1.44 | | | met | 1.70 to 2.18 |
 | shift_input_1meg / 10meg / 100meg / 1g (uV) | at most 1000 each | X | 132.0 / 16.7 / 0.88 / 0.16 | 110.8 / 16.9 / 0.57 / 0.27 | 156.6 / 17.0 / 1.95 / 3.32 | met (c) | 1MHz: 108.3 / 91.0 / 129.5 |
-| shift_input_mismatch (uV, 8 samples at tt) | at most 1000 | X | 126.6 to 138.3 | | | met | 106.6 to 111.5 |
+| shift_input_mismatch (uV, 8 samples at tt) | at most 1000 | X | 129.3 to 136.7 | | | met | 106.6 to 111.5 |
 | follower_pm (deg) | at least 55 | X | 75.16 | 80.41 | 67.55 | met | 75.5 / 80.7 / 67.9 |
 | loop_pm (deg) | at least 55 | XS | 90.36 | 90.56 | 89.61 | met | 90.3 / 90.5 / 89.4 |
 | buffer_pm (deg) | at least 55 | XS (reference and buffer) | 81.22 | 83.10 | 79.01 | met | 81.2 / 83.1 / 79.0 |
@@ -81,9 +81,9 @@ reason and the best figure of each open row stand in `signoff/pending`.
 | model_agreement (%, model against the transistors, supply-induced shift at 100 MHz) | at most 25 | X | 1.38 | 0.64 | 7.47 | met (e) | |
 | model_channel_loads (%, project, the same against the follower loaded as in `jujar_channel`) | at most 25 | X | 1.49 | 0.60 | 6.26 | met (e) | |
 | psrr_large_signal (dB), stretch | at least 40 | X | 32.52 | 32.92 | 31.88 | missed, gates nothing | 30.7 / 30.8 / 30.6 |
-| shift_supply_100mv (uV), stretch | at most 1000, tt | X | 7.36 | | | met, gates nothing | 7.86 |
+| shift_supply_100mv (uV), stretch | at most 1000, tt | X | 4.77 | | | met, gates nothing | 7.86 |
 | offset_mismatch (mV, project, 8 samples at tt) | at most 50 | XS | 12.2 to 22.5 | | | met | 8.7 to 28.1 |
-| shift_input_high (uV, project, input at mid-rail + 0.1 V) | at most 1000 | X | 130.4 | 116.0 | 156.5 | met | 107.4 / 96.9 / 130.4 |
+| shift_input_high (uV, project, input at mid-rail + 0.1 V) | at most 1000 | X | 130.4 | 116.0 | 156.4 | met | 107.4 / 96.9 / 130.4 |
 | pr_rectified (uV, project) | at most 700 | XS (OTA, reference, element) | 24332 | 26641 | no figure | open: missed (b) | 23893 / 30609 / 1320 |
 | baseline_supply (uV, project, 50 mV on VDD, 1 MHz to 1 GHz) | at most 1000 | XS | 46.0 | 122.0 | 36.1 | met (d) | 43.1 / 143.3 / 27.3 |
 | OTA follower_pm (deg; `signoff/ota.toml`) | at least 55 | X | 75.13 | 80.37 | 67.54 | met | |

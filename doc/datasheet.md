@@ -66,7 +66,7 @@ the kit's `ddnwpsub` junction on it (`jujar_nwell`).
 | corners simulated | tt (1.2 V, 27 C); ss_cold (ss, 1.08 V, 0 C, resistors and capacitors wcs); ff_hot (ff, 1.32 V, 70 C, bcs) |
 | electrode, each lead | 51 kOhm in parallel with 47 nF |
 | sample load | 2 pF cap_cmim on `out` |
-| supply current | 3.37 uA at tt (XS, CI run of 2026-12-25) |
+| supply current | 3.37 uA at tt (XS, CI run of 2026-12-26) |
 | bias | the channel's own reference; unit current 200.5 / 127.5 / 371.1 nA at tt / ss_cold / ff_hot (`iref_na` of the `ac` bench, XS, `make datasheet` run of 2026-12-26) |
 
 ## How to run it
@@ -88,7 +88,7 @@ CI.
 
 ## Figures at each corner
 
-From the CI run of 2026-12-25 (`.ci/run`: `signoff run signoff/jujar.toml` whole, SIGNOFF OPEN
+From the CI run of 2026-12-26 (`.ci/run`: `signoff run signoff/jujar.toml` whole, SIGNOFF OPEN
 with every unmet row in `signoff/pending`), unless a row names another run. Shifts are absolute
 values; a shift under about 2 uV says only that it is that small (`make emi-resolution`).
 The model column gives the model's figure from the bench `model` of `make datasheet`
@@ -106,11 +106,11 @@ inside that bench's 2 uV resolution.
 | input-referred noise, 1 Hz to 1 kHz (uVrms) | at most 8 | 5.39 | XS | CI | 5.32 |
 | supply current at 1.2 V (uA) | at most 5 | 3.37 | XS | CI | |
 | supply-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 1.20 / 0.36 / 0.38 / 0.41 | X | CI | 1.31 / 0.36 / 0.38 / 0.40 |
-| supply-induced shift over 8 mismatch samples (uV) | at most 1000 | 1.41 to 2.26 | X | CI | |
+| supply-induced shift over 8 mismatch samples (uV) | at most 1000 | 1.02 to 1.44 | X | CI | |
 | input-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 132.0 / 16.7 / 0.88 / 0.16 | X | CI | 140.5 / 16.6 / 1.34 / 0.02 |
-| input-induced shift over 8 mismatch samples (uV) | at most 1000 | 126.6 to 138.3 | X | CI | |
+| input-induced shift over 8 mismatch samples (uV) | at most 1000 | 129.3 to 136.7 | X | CI | |
 | input-induced shift, input at mid-rail + 0.1 V (uV) | at most 1000 | 130.4 | X | CI | |
-| supply-induced shift, 100 mV peak (uV, stretch) | at most 1000 | 7.36 | X | CI | |
+| supply-induced shift, 100 mV peak (uV, stretch) | at most 1000 | 4.77 | X | CI | |
 | large-signal PSRR, 1 MHz to 1 GHz (dB, stretch) | at least 40 | 32.52 (missed) | X | CI | |
 | channel baseline, 50 mV on VDD, 1 MHz to 1 GHz (uV) | at most 1000 | 46.0 | XS | CI | |
 | follower phase margin (deg) | at least 55 | 75.16 | X | CI | |
@@ -155,7 +155,7 @@ inside that bench's 2 uV resolution.
 | input-referred noise, 1 Hz to 1 kHz (uVrms) | at most 8 | 6.17 | XS | CI | 6.15 |
 | supply-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 1.64 / 0.12 / 0.13 / 0.11 | X | CI | 1.71 / 0.11 / 0.12 / 0.13 |
 | input-induced shift at 1 / 10 / 100 MHz / 1 GHz (uV) | at most 1000 each | 156.6 / 17.0 / 1.95 / 3.32 | X | CI | 170.2 / 16.7 / 1.47 / 0.02 |
-| input-induced shift, input at mid-rail + 0.1 V (uV) | at most 1000 | 156.5 | X | CI | |
+| input-induced shift, input at mid-rail + 0.1 V (uV) | at most 1000 | 156.4 | X | CI | |
 | large-signal PSRR, 1 MHz to 1 GHz (dB, stretch) | at least 40 | 31.88 (missed) | X | CI | |
 | channel baseline, 50 mV on VDD, 1 MHz to 1 GHz (uV) | at most 1000 | 36.1 | XS | CI | |
 | follower phase margin (deg) | at least 55 | 67.55 | X | CI | |

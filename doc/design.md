@@ -666,7 +666,7 @@ The OTA's LU.b figure leaves 1.7 um: a guard ring nearer the mirror would widen 
 The README's results table gives every row from the CI run on the extracted OTA and reference,
 beside the same row on the schematic before drawing. Every row met on the schematic is met on the
 extracted blocks. The largest moves: the input-induced shift at 1 MHz, 108.3 / 91.0 / 129.5 uV to
-132.0 / 110.8 / 156.7 uV (tt / ss_cold / ff_hot); band_low at ff_hot, 14.5 to 12.07 Hz (still
+132.0 / 110.8 / 156.6 uV (tt / ss_cold / ff_hot); band_low at ff_hot, 14.5 to 12.07 Hz (still
 missed); the channel's output offset, +20.5 / +44.1 / +19.4 to +15.9 / +12.8 / -16.6 mV; and the
 baseline row, 43.1 / 143.3 / 27.3 to 46.0 / 122.0 / 36.1 uV. The follower's phase margin fell by
 under 0.5 deg.
