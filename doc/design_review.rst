@@ -232,7 +232,7 @@ How to read it:
        is built. The project's own row ``pr_rectified`` (at most 700 uV, every corner) holds it.
      - Bench ``pr`` (``rect_shift_uv``) and row ``pr_rectified`` at every corner in CI.
      - 23893 / 30609 / 1320 uV with 50 mV peak at 1 MHz. Missed. Open, in ``signoff/pending``.
-   * - **Model loads**: the model's supply shift at 100 MHz missed the channel-loaded follower
+   * - **Model loads**: the model's supply shift at 100 MHz missed the channel-loaded follower at tt
        by 42 %.
      - high
      - Fixture's reference carries the channel's pseudo-resistors and buffer.

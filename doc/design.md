@@ -239,7 +239,12 @@ OTA's well as in the channel, and the reference's other loads as the channel pla
 (`benches/fixtures/bias_loads.spice`): its two `jujar_pr` on `vbp` and `vbn` and its `jujar_buf`
 on `vbn`, every signal pin of theirs on node `level`, the input's DC level. The control script
 reads the input level from the same node. Used by the `follower`, `split` and EMI benches and by
-the model bench.
+the model bench. The ideal source `vlevel` thus holds the buffer's output too, where the channel
+lets it follow its input into 2 pF: a scratch copy of the fixture with the buffer's output free on
+a 2 pF cap_cmim (`signoff sim signoff/jujar.toml model --corner tt`, 2026-12-26, extracted OTA and
+reference, not kept) gave a 100 MHz supply-induced shift of +0.3864 uV against +0.3853 uV with
+the output held, and the model followed it (+0.384 uV); the same run, whose loads then differed
+from the channel's as derived, ran the channel-loaded follower apart (+0.3857 uV).
 
 - Parameters, which the including deck may override after the `.include`: `dvdd`, the peak of the
   sine EMF in series with the supply behind 50 ohm (no decoupling on chip); `dvin`, the peak of the
@@ -950,6 +955,10 @@ Where the supply shift comes from at tt (each device's share of the 100 MHz mode
 `x31` -0.013 uV, the reference's `x17` +0.012 uV; the rest under 0.01 uV each, the
 pseudo-resistors' and the buffer's devices among them. In the model's phasors `vbn` swings
 7.49 mV at 100 MHz under 50 mV on VDD (tt).
+
+At ff_hot the shift still creeps: the halved run's 200-cycle means rise from +0.1304 to
++0.1321 uV between cycles 1100 and 2300 (CI run of 2026-12-26), inside the bench's 3 % drift
+rule; at tt they settle within 0.001 uV over the last 600 cycles.
 
 The bench took 6.0 min alone at ff_hot, most of it the halved transients. The tt and ss_cold
 runs were made before the bench shared the fixture's base transient: they ran the channel-loaded

@@ -380,10 +380,12 @@ Each was found by the kit's DRC or by LVS through the sign-off and mended in the
   reference; project row `model_channel_loads`).
 - **Cause:** the fixture stood in for the pseudo-resistors' replica sources and sinks and the
   buffer's tail with a 24 um / 4 um PMOS on `vbp` and a 14 um / 4 um NMOS on `vbn`, matched in
-  gate area, with their drains on the rails. The NMOS's gate-drain overlap coupled VDD into `vbn`:
-  in the model's phasors at tt and 100 MHz `vbn` swung 9.06 mV with the stand-ins and 7.49 mV with
-  the channel's loads. The reference's diode-connected NMOS on `vbn` makes most of the shift and
-  rectifies that swing squared: its share fell from +0.640 to +0.438 uV. The model bench took its
+  gate area, with their drains on the rails. In the model's phasors at tt and 100 MHz
+  (`model_params.json` of the model bench at tt, 2026-12-25 with the stand-ins, 2026-12-26 with
+  the channel's loads) `vbn` swung 9.06 mV with the stand-ins and 7.49 mV with the channel's
+  loads; the likely path is the stand-in NMOS's gate-drain capacitance to VDD, which was not run
+  apart. The reference's diode-connected NMOS on `vbn` makes most of the shift and rectifies that
+  swing squared: its share fell from +0.640 to +0.438 uV ((7.49 / 9.06)^2 = 0.68). The model bench took its
   block runs and its transient from the same fixture, so it compared the model with a follower
   that the channel never builds.
 - **Fix:** `benches/fixtures/bias_loads.spice` holds the channel's two pseudo-resistors and its
